@@ -94,7 +94,7 @@ make test      # pytest on the I/Q extraction and the transfer gain reader
 | chop_en | in | 1.8 V logic | 1 selects the chopped quadrature mode, 0 the stand-alone ADC mode (every clk_i edge, chop held at 0) |
 | code[9:0], code_valid, code_q, code_chop | out | 1.8 V logic | corrected code of each conversion and its tags |
 
-A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.9796 is the transfer gain of the top-plate node, measured by `make transfer-gain` (the dac_step bench at typical on schematic netlists) and kept in bulquad/transfer_gain.txt. One chopped pair is I0, Q0, I1, Q1, and the recovered parts are I = (cI0 - cI1)/2 and Q = (cQ0 - cQ1)/2 in the same units. Magnitude is hypot(I, Q) and phase is atan2(I, Q).
+A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.944061 is the transfer gain of the top-plate node, measured by `make transfer-gain` (the dac_step bench at typical on the extracted array) and kept in bulquad/transfer_gain.txt. One chopped pair is I0, Q0, I1, Q1, and the recovered parts are I = (cI0 - cI1)/2 and Q = (cQ0 - cQ1)/2 in the same units. Magnitude is hypot(I, Q) and phase is atan2(I, Q).
 
 ## Contents
 
