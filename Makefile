@@ -1,7 +1,8 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 
-RTL_SOURCES := rtl/sequencer.sv rtl/sequencer_cosim.sv
+RTL_SOURCES := rtl/sequencer.sv
+COSIM_SOURCES := benches/sequencer_cosim.sv
 CHANNEL_RUN := build/signoff/bulquad.sim.channel/spec/channel/typical
 DAC_STEP_LOG := build/signoff/bulquad.sim.dac_step/spec/dac_step/typical/run.log
 
@@ -16,9 +17,10 @@ build/setup.stamp: requirements.txt
 
 rtl: build/rtl/sequencer.vvp
 
-build/rtl/sequencer.vvp: $(RTL_SOURCES)
+# the d_cosim wrapper sits with the benches, since rtl/ holds only what is synthesised
+build/rtl/sequencer.vvp: $(RTL_SOURCES) $(COSIM_SOURCES)
 	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(RTL_SOURCES)
+	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(RTL_SOURCES) $(COSIM_SOURCES)
 
 # tone recovery at the typical corner, on the extracted array
 channel: setup rtl layout

@@ -75,7 +75,7 @@ make test      # pytest on the I/Q extraction and the transfer gain reader
 |---|---|
 | signoff | the project's sign-off command; every bench runs through it, and only its verdict SIGNOFF PASS means signed off |
 | ngspice 45 with the ivlng code model | transistor-level simulation and d_cosim |
-| Icarus Verilog 13 | the sequencer, compiled by `make rtl` |
+| Icarus Verilog 13 | the sequencer, compiled by `make rtl`, and its testbenches |
 | KLayout's Python module (in $PYTHON_EXE), Magic and Netgen | the drawn CDAC array (`make layout`), and DRC, LVS and extraction in signoff |
 | SKY130 PDK in $PDK_ROOT (sky130A) | device models |
 | Python 3.11 with the packages in requirements.txt | I/Q extraction and tests |
@@ -102,8 +102,8 @@ A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.9796 is the transfer
 |---|---|
 | spice/ | one subcircuit a block (iref, opamp, mixer, cdac_array, cdac_driver, preamp, strongarm) and the analog top level bulquad.spice |
 | layout/ | cdac_array.py, the klayout.db script that draws the CDAC unit array (`make layout`) and its picture doc/cdac_array.png (`make layout-png`) |
-| rtl/ | the sequencer and its d_cosim wrapper, which also writes the record of tagged codes with the time of each sample and of its clock edge |
-| benches/ | ngspice testbenches; rig.spice is the whole-channel harness shared by channel, strobe, offset and power, hold.spice the long-tracking harness of hold and hold_long; crossings.toml and long.toml add the crossing corners and the 0.5 ms hold run to the sign-off configuration |
+| rtl/ | the sequencer, which is all that is synthesised |
+| benches/ | ngspice testbenches; rig.spice is the whole-channel harness shared by channel, strobe, offset and power, hold.spice the long-tracking harness of hold and hold_long; crossings.toml and long.toml add the crossing corners and the 0.5 ms hold run to the sign-off configuration; sequencer_cosim.sv is the sequencer's d_cosim wrapper, which also writes the record of tagged codes with the time of each sample and of its clock edge, and sequencer.sh runs the sequencer's Icarus testbenches |
 | bulquad/ | I/Q extraction (`python3 -m bulquad.recover`), the transfer gain with its writer, and the device-voltage reader of the hold bench (`python3 -m bulquad.stress`) |
 | signoff/ | the locked limits, the two sign-off configurations (bulquad.toml, kind models, and cdac_array.toml, kind analog) and the list of open items |
 | tests/ | pytest tests, their records in tests/cases, and planted faults in tests/faults |
@@ -127,6 +127,7 @@ A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.9796 is the transfer
 | mixer | pass-gate on-resistance from 0.05 to 0.95 V (not a row; `make ron`) | ron_mv50 to ron_mv950, ron_spread_pct |
 | dac_step | one 16-unit step on each side of the whole top-plate node (not a row; `make transfer-gain`) | transfer_gain |
 | weights | (signoff/cdac_array.toml) bank weights of the extracted array from the capacitance of each bottom plate to its top plate | max_error_lsb, each bank's weight |
+| sequencer | Icarus, no corners: the sequencer against a behavioural mixer, a CDAC of known unequal weights and an ideal comparator in both modes with square and strobed clocks, then a reset test with unknown inputs (benches/sequencer.sh) | failures, codes_checked, unknown_outputs |
 
 The transient runs are noiseless, so the noise figure is an estimate from .noise and says so. The channel, strobe and offset readers fail unless every sample follows the rising edge of its own clock within 10 ns.
 
