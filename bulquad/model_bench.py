@@ -1,0 +1,63 @@
+"""Command bench of the model: block runs at the corner of $SIGNOFF_CORNER, then SNDR and dynamic range."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from . import blocks, model
+
+
+def evaluate(measured: blocks.Blocks, trials: int) -> list[tuple[str, float]]:
+    parts = measured.parts
+
+    # worst comparator curve by its own SNDR
+    held = model.standalone_held(measured.parameters)
+    spectra = [model.sndr(blocks.with_curve(measured.parameters, curve), held=held)
+               for curve in measured.curves]
+    worst = int(np.argmin([spectrum.sndr_db for spectrum in spectra]))
+    parameters = blocks.with_curve(measured.parameters, measured.curves[worst])
+    spectrum = spectra[worst]
+    quiet = model.sndr(model.noiseless(parameters), held=held)
+
+    full = model.dynamic_range(parameters, trials=trials)
+    white = model.dynamic_range(parameters, trials=trials, use_flicker=False)
+    flicker = model.flicker_rms(parameters, trials=trials)
+
+    lines = [(name, value) for name, value in parts.items()]
+    lines += [
+        ("offset_seed", blocks.COMPARATOR_SEEDS[worst]),
+        ("offset_bow_mv", blocks.bow(measured.curves[worst]) * 1e3),
+        ("sndr_db", spectrum.sndr_db),
+        ("thd_dbc", spectrum.thd_dbc),
+        ("spur_dbc", spectrum.spur_dbc),
+        ("spur_bin", spectrum.spur_bin),
+        ("sndr_noiseless_db", quiet.sndr_db),
+        ("thd_noiseless_dbc", quiet.thd_dbc),
+        ("dr_db", full.dr_db),
+        ("dr_white_db", white.dr_db),
+        ("averaged_noise_uv", full.i_rms_v * 1e6),
+        ("flicker_uv", flicker * 1e6),
+        ("residual_offset_mv", abs(full.i_mean_v) * 1e3),
+        ("dr_trials", full.trials),
+    ]
+    return lines
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m bulquad.model_bench", description=__doc__)
+    parser.add_argument("--trials", type=int, default=200, help="fixed-seed trials of the dynamic range")
+    args = parser.parse_args(argv)
+    try:
+        setup = blocks.Setup.from_environment()
+        lines = evaluate(blocks.measure(setup), args.trials)
+    except (OSError, ValueError, blocks.SimulationError) as error:
+        print(f"bulquad.model_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in lines:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
