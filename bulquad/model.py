@@ -196,15 +196,16 @@ def convert(params: Parameters, vp, vn, rng=None):
 def flicker(freq, density, count, spacing, rng, low=None):
     """Gaussian samples at a fixed spacing with the one-sided density given up to Nyquist.
 
-    The record is cut from a circular one eight times longer, so that its mean keeps the
-    wander below 1/record, which correlates every pair of the record. The density goes on
-    as 1/f below its lowest frequency, down to low (default: the lowest bin, 1/(8 record)).
+    The density goes on as 1/f below its lowest frequency, down to low (default: 1/record,
+    the lowest bin of the record, as in the noise row). The record is cut from a circular
+    one eight times longer, so that content near 1/record keeps its share of the mean,
+    which a circular record of its own length would drop.
     """
     freq = np.asarray(freq, dtype=float)
     density = np.asarray(density, dtype=float)
     length = 8 * count
     bins = np.fft.rfftfreq(length, spacing)
-    low = bins[1] if low is None else low
+    low = 1.0 / (count * spacing) if low is None else low
     shape = np.interp(np.log(np.maximum(bins, freq[0])), np.log(freq), np.log(np.maximum(density, 1e-300)))
     psd = np.exp(shape) * np.where(bins < freq[0], freq[0] / np.maximum(bins, 1e-30), 1.0)
     psd[(bins < low) | (bins >= 0.5 / spacing)] = 0.0
@@ -329,7 +330,7 @@ def standalone_held(params: Parameters, count=4096, signal_bin=2003, level_dbfs=
 
 def standalone_codes(params: Parameters, rng, count=4096, signal_bin=2003, level_dbfs=-1.0, held=None):
     vp, vn = standalone_held(params, count, signal_bin, level_dbfs) if held is None else held
-    noise = input_noise(params, np.zeros(count, dtype=int), rng, low=SAMPLE_RATE / count)
+    noise = input_noise(params, np.zeros(count, dtype=int), rng)
     return convert(params, vp + noise / 2, vn - noise / 2, rng)
 
 

@@ -198,16 +198,17 @@ def test_above_nyquist():
 
 
 def test_chop_cancels_chopped_flicker_only():
+    # flicker below 1 kHz only, which the 2 us between the two halves of a pair cancels
     freq = np.logspace(1, 10, 300)
-    density = 1e-9 / freq
+    density = 1e-7 / freq / (1 + (freq / 1e3) ** 2)
     base = ideal().replace(white_chopped_v=0.3e-3, flicker_freq=freq)
     quiet = base.replace(flicker_chopped=0 * density, flicker_unchopped=0 * density)
     chopped = base.replace(flicker_chopped=density, flicker_unchopped=0 * density)
     unchopped = base.replace(flicker_chopped=0 * density, flicker_unchopped=density)
     kwargs = dict(pairs=1024, trials=60, a=1.0)
     reference = model.dynamic_range(quiet, **kwargs).dr_db
-    assert model.dynamic_range(chopped, **kwargs).dr_db == pytest.approx(reference, abs=1.5)
-    assert model.dynamic_range(unchopped, **kwargs).dr_db < reference - 6
+    assert model.dynamic_range(chopped, **kwargs).dr_db == pytest.approx(reference, abs=2.0)
+    assert model.dynamic_range(unchopped, **kwargs).dr_db < reference - 8
 
 
 def test_doubling_white_noise_costs_6_db():
