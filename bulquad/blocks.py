@@ -27,9 +27,12 @@ CHOPPED_BUFFER = {"xa1", "xa2", "xk1", "xk2", "xm1", "xm2"}
 
 _NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 _FIGURE = re.compile(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({_NUMBER})\s*$")
-_ERROR = re.compile(r"(?m)^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
                     r"Too (few|many) parameters|doAnalyses: .*failed")
+
+
+_FAILED_MEASURE = re.compile(r"(?i)\s*(error: measure\s+\S+|\.?meas(ure)?\s+\w+\s+\S+.*failed!)")
 
 
 class SimulationError(RuntimeError):
@@ -136,7 +139,9 @@ def run(name: str, text: str, setup: Setup) -> str:
         done = subprocess.run([setup.ngspice, "-b", deck.name], cwd=setup.folder,
                               stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text(errors="replace")
-    errors = [match.group(0).strip() for match in _ERROR.finditer(output)]
+    # a failed measure is the deck's to check, and a missing figure fails below
+    errors = [line.strip() for line in output.splitlines()
+              if _ERROR.search(line) and not _FAILED_MEASURE.match(line)]
     if done.returncode != 0 or errors:
         raise SimulationError(f"{log}: ngspice exit {done.returncode}: {'; '.join(errors[:3]) or 'no message'}")
     return output
@@ -315,10 +320,12 @@ def sampler(setup: Setup) -> dict[str, np.ndarray]:
     return {"levels": levels[0], "injection": injection, "buffer_error": error}
 
 
-def noise(setup: Setup) -> dict:
+def noise(setup: Setup, preamp_cm: float) -> dict:
+    """Top-plate noise of buffer and sampler, and the preamplifier's at preamp_cm."""
     if re.search(r"(?i)\bklu\b", setup.header.read_text()):
         raise SimulationError("the header selects KLU, which breaks .noise")
     text = assemble(BENCHES / "noise.sp", setup, control=BENCHES / "model_noise.control")
+    text = text.replace(".control\n", f".control\nset worst_cm = {preamp_cm:g}\n", 1)
     values = figures(run("noise", text, setup))
     gain, cm = need(values, ["preamp_gain", "preamp_cm"], "noise")
     if gain <= 0:
@@ -333,15 +340,19 @@ def noise(setup: Setup) -> dict:
     return {"sampled": sampled, "preamp": preamp, "gain": gain, "cm": cm}
 
 
-def comparator(setup: Setup, seeds=COMPARATOR_SEEDS) -> list[np.ndarray]:
-    names = [f"offset_cm{round(level * 1000):03d}_mv" for level in COMPARATOR_LEVELS]
+def comparator(setup: Setup, seeds=COMPARATOR_SEEDS) -> tuple[list[np.ndarray], float]:
+    """Offset curves over the common mode, one a seed, and the common mode of most noise."""
+    labels = [f"cm{round(level * 1000):03d}" for level in COMPARATOR_LEVELS]
     curves = []
+    noise = np.zeros(len(labels))
     for seed in seeds:
         header = mismatch_header(setup, seed)
         text = assemble(BENCHES / "comparator.sp", setup, header=header)
         values = figures(run(f"comparator_seed{seed}", text, setup))
-        curves.append(np.array(need(values, names, f"comparator seed {seed}")) * 1e-3)
-    return curves
+        source = f"comparator seed {seed}"
+        curves.append(np.array(need(values, [f"offset_{label}_mv" for label in labels], source)) * 1e-3)
+        noise = np.maximum(noise, need(values, [f"noise_{label}_mv" for label in labels], source))
+    return curves, COMPARATOR_LEVELS[int(np.argmax(noise))]
 
 
 def bow(curve) -> float:
@@ -403,7 +414,11 @@ def measure(setup: Setup, noisy: bool = True) -> Blocks:
     if not noisy:
         return Blocks(parameters, parts, [])
 
-    spectra = noise(setup)
+    curves, preamp_cm = comparator(setup)
+    for seed, curve in zip(COMPARATOR_SEEDS, curves):
+        parts[f"offset_bow_seed{seed}_mv"] = bow(curve) * 1e3
+
+    spectra = noise(setup, preamp_cm)
     sampled, preamp, preamp_gain = spectra["sampled"], spectra["preamp"], spectra["gain"]
     freq = sampled.freq
     white_c = band(freq, sampled.white["chopped"])
@@ -420,10 +435,6 @@ def measure(setup: Setup, noisy: bool = True) -> Blocks:
     parts["comparator_flicker_mv"] = band(freq, preamp_flicker, high=nyquist) * 1e3
     parts["preamp_noise_mv"] = band(freq, preamp.total) / preamp_gain * 1e3
     parts["preamp_cm"] = spectra["cm"]
-
-    curves = comparator(setup)
-    for seed, curve in zip(COMPARATOR_SEEDS, curves):
-        parts[f"offset_bow_seed{seed}_mv"] = bow(curve) * 1e3
 
     parameters = parameters.replace(
         comparator_noise_v=comparator_white,

@@ -264,7 +264,7 @@ def noiseless(params: Parameters) -> Parameters:
 # records of tagged codes
 
 def record(codes, q, chop, edges) -> list[iq.Sample]:
-    """Tagged codes as the wrapper writes them, each 1 us after its sampling edge."""
+    """Tagged codes as the wrapper writes them, each written 1 us after its sampling edge."""
     columns = [np.asarray(column).tolist() for column in (codes, q, chop, edges)]
     return [iq.Sample(edge * 1e9 + 1000.0, code, tag_q, tag_chop, line)
             for line, (code, tag_q, tag_chop, edge) in enumerate(zip(*columns), start=1)]
@@ -381,18 +381,19 @@ def dynamic_range(params: Parameters, seed=2, pairs=4096, trials=200, use_flicke
 
 
 def flicker_rms(params: Parameters, seed=2, pairs=4096, trials=200) -> float:
-    """rms of the averaged I part from flicker alone, before quantisation."""
+    """rms of the I part averaged over chopped pairs, from flicker below Nyquist alone."""
     if params.flicker_freq is None:
         return 0.0
     _, chop = pair_tags(pairs)
-    bare = params.replace(white_chopped_v=0.0, white_unchopped_v=0.0)
+    sign = 1 - 2 * chop
+    spacing = 1.0 / SAMPLE_RATE
     averages = []
     for trial in range(trials):
         rng = np.random.default_rng([seed, trial])
-        noise = input_noise(bare, chop, rng)
-        # flicker above Nyquist folds into white noise, which is left out here
-        noise -= input_noise(bare.replace(flicker_freq=None), chop, np.random.default_rng([seed, trial]))
-        averages.append(np.mean((noise[0::4] - noise[2::4]) / 2))
+        chopped = flicker(params.flicker_freq, params.flicker_chopped, chop.size, spacing, rng)
+        unchopped = flicker(params.flicker_freq, params.flicker_unchopped, chop.size, spacing, rng)
+        noise = chopped + sign * unchopped
+        averages.append(np.mean(noise[0::4] - noise[2::4]) / 2)
     return float(np.std(averages))
 
 
