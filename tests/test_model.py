@@ -378,3 +378,15 @@ def test_bow_of_a_line_and_of_a_curve():
     assert blocks.bow(1e-3 + 2e-3 * levels) == pytest.approx(0, abs=1e-12)
     bent = 1e-3 * (levels - 0.25) ** 2 / 0.0484
     assert blocks.bow(bent) > 0.3e-3
+
+
+def test_flicker_rms_follows_the_chop():
+    freq = np.logspace(1, 10, 300)
+    density = 1e-7 / freq / (1 + (freq / 1e3) ** 2)
+    base = ideal().replace(flicker_freq=freq)
+    chopped = model.flicker_rms(base.replace(flicker_chopped=density, flicker_unchopped=0 * density),
+                                pairs=1024, trials=40)
+    unchopped = model.flicker_rms(base.replace(flicker_chopped=0 * density, flicker_unchopped=density),
+                                  pairs=1024, trials=40)
+    assert unchopped > 20 * chopped
+    assert model.flicker_rms(ideal()) == 0.0
