@@ -30,8 +30,6 @@ _FIGURE = re.compile(rf"(?m)^\s*([A-Za-z_]\w*)\s*=\s*({_NUMBER})\s*$")
 _ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
                     r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
                     r"Too (few|many) parameters|doAnalyses: .*failed")
-
-
 _FAILED_MEASURE = re.compile(r"(?i)\s*(error: measure\s+\S+|\.?meas(ure)?\s+\w+\s+\S+.*failed!)")
 
 
