@@ -2,13 +2,35 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from . import blocks, model
 
 
-def evaluate(measured: blocks.Blocks, trials: int) -> list[tuple[str, float]]:
+CURVE_PAIRS = (1, 4, 16, 64, 256, 1024, 4096)
+
+
+def write_curves(folder: Path, parameters: model.Parameters, held, trials: int, full) -> None:
+    """spectrum.csv and dr_pairs.csv for the datasheet's plots."""
+    # the same seed as the sndr figure, so the same record
+    codes = model.standalone_codes(parameters, np.random.default_rng(1), held=held).astype(float)
+    amplitude = np.abs(np.fft.rfft(codes - codes.mean())) * 2 / codes.size
+    power_dbfs = 20 * np.log10(np.maximum(amplitude, 1e-12) / (model.UNIT_TOTAL))
+    frequency = np.fft.rfftfreq(codes.size, 1 / model.SAMPLE_RATE)
+    lines = ["frequency_hz,power_dbfs"]
+    lines += [f"{f:.6g},{p:.4f}" for f, p in zip(frequency[1:], power_dbfs[1:])]
+    (folder / "spectrum.csv").write_text("\n".join(lines) + "\n")
+
+    lines = ["pairs,dr_db"]
+    for pairs in CURVE_PAIRS:
+        result = full if pairs == 4096 else model.dynamic_range(parameters, pairs=pairs, trials=trials)
+        lines.append(f"{pairs},{result.dr_db:.4f}")
+    (folder / "dr_pairs.csv").write_text("\n".join(lines) + "\n")
+
+
+def evaluate(measured: blocks.Blocks, trials: int, folder: Path | None = None) -> list[tuple[str, float]]:
     parts = measured.parts
 
     # worst comparator curve by its own SNDR
@@ -23,6 +45,8 @@ def evaluate(measured: blocks.Blocks, trials: int) -> list[tuple[str, float]]:
     full = model.dynamic_range(parameters, trials=trials)
     white = model.dynamic_range(parameters, trials=trials, use_flicker=False)
     flicker = model.flicker_rms(parameters, trials=trials)
+    if folder is not None:
+        write_curves(folder, parameters, held, trials, full)
 
     lines = [(name, value) for name, value in parts.items()]
     lines += [
@@ -50,7 +74,7 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
     try:
         setup = blocks.Setup.from_environment()
-        lines = evaluate(blocks.measure(setup), args.trials)
+        lines = evaluate(blocks.measure(setup), args.trials, setup.folder)
     except (OSError, ValueError, blocks.SimulationError) as error:
         print(f"bulquad.model_bench: {error}", file=sys.stderr)
         return 1

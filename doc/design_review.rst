@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before any circuit was designed. Each fault below was shown with a failing case worked by hand from the PDK models, and the plan was changed before design started. No limit was eased. Rows named in the last column that are not built yet (the model rows, model_agreement and the sequencer rows) are listed in signoff/pending.
+The plan was reviewed against the specification before any circuit was designed. Each fault below was shown with a failing case worked by hand from the PDK models, and the plan was changed before design started. No limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -76,7 +76,7 @@ The first cut was read netlist by netlist, and its channel waveforms were examin
      - Stand-alone mode at -1 dBFS. The fine decisions happen at an input common mode of 0.25 V + x/2, from 0.03 to 0.47 V. The first cut's preamplifier gain fell to 1.3 at 0.05 V and 125 C, so the latch offset reached the input and moved with x. Redundancy repairs early decisions only, and chopping cancels the error only in the pair. The noise row had 1.3 % of margin at fast_hot.
      - high
      - The preamplifier keeps a gain of 5 or more and 0.25 mV or less of noise from 0.03 to 0.55 V at every corner. The offset curve stays within 0.5 LSB of a straight line over 0.03 to 0.47 V, and the model takes the measured curve.
-     - comparator bench over 10 mismatch samples a corner, project row offset_bow; the sndr row once the model exists
+     - comparator bench over 10 mismatch samples a corner, project row offset_bow; the sndr row, whose model takes the worst of four measured offset curves
    * - C
      - One-cycle strobes (62.5 ns) on clk_i. With track = arm & !clk_i the mixer tracks again when the strobe falls, until arm falls up to 187 ns later, which is 17 deg at 250 kHz.
      - high
@@ -85,8 +85,8 @@ The first cut was read netlist by netlist, and its channel waveforms were examin
    * - D
      - Flicker noise of the buffer's mirror, if left out of the chopper, adds in full to the averaged pairs, and 15 uV of it alone reaches the 90 dB dynamic range limit.
      - medium
-     - Already handled by the first cut. The switches at the mirror exchange its diode and output roles with the pair, so the mirror's offset and flicker are chopped. The model will take the flicker of what is not chopped from .noise as noise correlated across the pairs.
-     - residual_offset; dynamic_range once the model exists
+     - Already handled by the first cut. The switches at the mirror exchange its diode and output roles with the pair, so the mirror's offset and flicker are chopped. The model takes the flicker of what is not chopped from .noise, split by device, as noise correlated across the pairs.
+     - residual_offset; dynamic_range
    * - E
      - Channel at 250 kHz with square clocks. At re-arm after Q0 both clocks are high, and sel_q changed in the same cycle as arm rose, so the clock select's hazard gave a rising edge that set the new sample at once and I1 was taken about 2 us early.
      - high

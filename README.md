@@ -76,6 +76,7 @@ make test      # pytest on the I/Q extraction and the transfer gain reader
 | signoff | the project's sign-off command; every bench runs through it, and only its verdict SIGNOFF PASS means signed off |
 | ngspice 45 with the ivlng code model | transistor-level simulation and d_cosim |
 | Icarus Verilog 13 | the sequencer, compiled by `make rtl`, and its testbenches |
+| Yosys, OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME | the sequencer's gate netlist (`make sequencer-netlist`) and its routed flow (the flow bench) |
 | KLayout's Python module (in $PYTHON_EXE), Magic and Netgen | the drawn CDAC array (`make layout`), and DRC, LVS and extraction in signoff |
 | SKY130 PDK in $PDK_ROOT (sky130A) | device models |
 | Python 3.11 with the packages in requirements.txt | I/Q extraction and tests |
@@ -104,10 +105,11 @@ A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.944061 is the transf
 | layout/ | cdac_array.py, the klayout.db script that draws the CDAC unit array (`make layout`) and its picture doc/cdac_array.png (`make layout-png`) |
 | rtl/ | the sequencer, which is all that is synthesised |
 | benches/ | ngspice testbenches; rig.spice is the whole-channel harness shared by channel, strobe, offset and power, hold.spice the long-tracking harness of hold and hold_long; crossings.toml and long.toml add the crossing corners and the 0.5 ms hold run to the sign-off configuration; sequencer_cosim.sv is the sequencer's d_cosim wrapper, which also writes the record of tagged codes with the time of each sample and of its clock edge, and sequencer.sh runs the sequencer's Icarus testbenches |
-| bulquad/ | I/Q extraction (`python3 -m bulquad.recover`), the transfer gain with its writer, and the device-voltage reader of the hold bench (`python3 -m bulquad.stress`) |
+| bulquad/ | I/Q extraction (`python3 -m bulquad.recover`), the transfer gain with its writer, the device-voltage reader of the hold bench (`python3 -m bulquad.stress`), and the model of errors and noise (model.py) with the block runs that feed it (blocks.py) and its two command benches (model_bench.py, agreement.py) |
 | signoff/ | the locked limits, the two sign-off configurations (bulquad.toml, kind models, and cdac_array.toml, kind analog) and the list of open items |
 | tests/ | pytest tests, their records in tests/cases, and planted faults in tests/faults |
-| doc/ | design review, design notes, the crossing results (doc/crossings.md, generated) and the layout picture |
+| flow/ | the sequencer's run through the stock OpenROAD flow on sky130hd (run.sh, config.mk, constraint.sdc, timing.tcl) and the converter of its synthesised netlist to a transistor-level subcircuit (gates_to_spice.py, `make sequencer-netlist`) |
+| doc/ | datasheet, design review, design notes, the crossing results (doc/crossings.md, generated), and the datasheet's plots with their script (doc/plots.py) |
 
 ## Benches
 
@@ -117,7 +119,7 @@ A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.944061 is the transf
 | strobe | as channel, with 20 ns strobes on clk_i and clk_q | magnitude_error_pct, phase_error_deg, sample_delay_ns |
 | offset | whole channel at 1 us spacing with rxin held at vcm, one chopped pair, 10 mismatch samples a corner | offset_mv, and the buffer's output error in both chop states |
 | noise | .noise at 125 C of the buffer and sampler while tracking, and of the preamplifier with its latch at six common modes from 0.03 to 0.55 V, integrated from 244 Hz to 10 GHz | noise_mv, noise_50k_mv (the same from 50 kHz), sampler_mv, preamp_mv, preamp_worst_cm |
-| power | whole channel at 1 MS/s in the stand-alone mode | power_mw, analog_mw |
+| power | whole channel at 1 MS/s in the stand-alone mode, with the synthesised sequencer at transistor level on the PDK's standard-cell netlists in place of Icarus (benches/rig_gates.spice) | power_mw, analog_mw, sequencer_mw, conversions |
 | stability | loop gain of the buffer loaded by the tracking sampler and array | phase_margin_deg, dc_gain_db, gbw_mhz, tail_vsd_mv |
 | startup | reference with a 20 us supply ramp from 0 V | start_us, iref_ua |
 | comparator | preamplifier and latch on 4.7 pF top plates, one mismatch sample a run: the offset by bisection of clocked decisions at input common modes of 0.03, 0.15, 0.25, 0.35, 0.47 and 0.55 V, gain, bandwidth and noise at each | offset_cm030_mv to offset_cm550_mv, offset_bow_mv, gain_min, bw_min_mhz, noise_max_mv, delay_ns, kickback_uv |
@@ -127,6 +129,9 @@ A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.944061 is the transf
 | mixer | pass-gate on-resistance from 0.05 to 0.95 V (not a row; `make ron`) | ron_mv50 to ron_mv950, ron_spread_pct |
 | dac_step | one 16-unit step on each side of the whole top-plate node (not a row; `make transfer-gain`) | transfer_gain |
 | weights | (signoff/cdac_array.toml) bank weights of the extracted array from the capacitance of each bottom plate to its top plate | max_error_lsb, each bank's weight |
+| model | command bench (bulquad.model_bench): the block runs of the model at the corner (bank weights of the extracted array, transfer gain, Ron from 0.05 to 0.95 V, charge injection, .noise split into the parts that the chop cancels and those that it does not, comparator offset over input common mode for four fixed mismatch seeds, buffer error in both chop states), then the model | sndr_db, dr_db and their parts; writes spectrum.csv and dr_pairs.csv for the datasheet |
+| agreement | command bench (bulquad.agreement): the channel deck and the model for the same tone at the same corner | magnitude_gap_pct, both magnitudes and phases |
+| flow | command bench, no corners: the stock OpenROAD flow on sky130hd for the sequencer, routed, then its slack at the slow and fast corners with a 5 % derate (flow/run.sh) | setup_slack_ns, hold_slack_ns, route_violations, core_area_um2 |
 | sequencer | Icarus, no corners: the sequencer against a behavioural mixer, a CDAC of known unequal weights and an ideal comparator in both modes with square and strobed clocks, then a reset test with unknown inputs (benches/sequencer.sh) | failures, codes_checked, unknown_outputs |
 
 The transient runs are noiseless, so the noise figure is an estimate from .noise and says so. The channel, strobe and offset readers fail unless every sample follows the rising edge of its own clock within 10 ns.
