@@ -56,3 +56,23 @@ layout:
 
 layout-png:
 	$(PYTHON_EXE) layout/cdac_array.py build/layout/cdac_array.gds --png doc/cdac_array.png
+
+# gate netlist of the sequencer on the kit's cells, for the transistor-level power bench
+SKY130HD ?= $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+SKY130HD_TT := $(SKY130HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+GATES := build/gates
+
+.PHONY: sequencer-netlist
+
+sequencer-netlist: $(GATES)/sequencer_gates.spice
+
+$(GATES)/sequencer_gates.spice: rtl/sequencer.sv flow/gates_to_spice.py
+	mkdir -p $(@D)
+	yosys -q -l $(GATES)/yosys.log -p "read_liberty -lib $(SKY130HD_TT); read_slang rtl/sequencer.sv; \
+	  hierarchy -check -top sequencer; synth -top sequencer -flatten; \
+	  dfflibmap -dont_use *lpflow* -liberty $(SKY130HD_TT); \
+	  abc -dont_use *lpflow* -dont_use *probe* -liberty $(SKY130HD_TT); opt_clean; \
+	  setundef -zero; hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+	  splitnets -ports; insbuf -buf sky130_fd_sc_hd__buf_2 A X; opt_clean -purge; check -assert; \
+	  tee -q -o $(GATES)/sequencer_stat.txt stat -liberty $(SKY130HD_TT); write_json $(GATES)/sequencer.json"
+	$(PYTHON) flow/gates_to_spice.py $(GATES)/sequencer.json $(SKY130HD)/spice/sky130_fd_sc_hd.spice $@

@@ -1,22 +1,69 @@
-power: stand-alone mode at 1 MS/s with a -1 dBFS tone
+power: stand-alone mode at 1 MS/s with a -1 dBFS tone, sequencer at transistor level
 .param t_period=1u t_first=1.5u t_quarter=0.25u t_high=0.499u chopped=0
-.include rig.spice
+.include rig_gates.spice
 
 vrx rxsrc 0 sin({vcm} 0.445 240.234375k)
 
 .control
-save i(vsup) i(vrefs) i(vcms) v(vdd) v(vrefsrc) v(vcmsrc)
-tran 1n 6.5u
+save i(vsup) i(vrefs) i(vcms) i(vlogic) v(vdd) v(vrefsrc) v(vcmsrc)
+save v(arm) v(code_valid) v(dp0) v(dn0)
+save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
+
+* Two conversions are measured (2.5 to 4.5 us), because the sequencer's cells at transistor level
+* make every microsecond of this run cost about ten CPU minutes.
+tran 1n 4.5u
+
+* supplies
 let supply_w = -v(vdd) * i(vsup)
 let reference_w = -v(vrefsrc) * i(vrefs)
 let common_mode_w = -v(vcmsrc) * i(vcms)
-meas tran pvdd avg supply_w from=2.5u to=6.5u
-meas tran pvref avg reference_w from=2.5u to=6.5u
-meas tran pvcm avg common_mode_w from=2.5u to=6.5u
-let analog_mw = (pvdd + pvref + pvcm) * 1000
-* The sequencer runs in icarus, so its share is the plan's estimate and not simulated.
-let sequencer_mw = 0.15
-let power_mw = analog_mw + sequencer_mw
+let logic_w = v(vdd) * i(vlogic)
+meas tran pvdd avg supply_w from=2.5u to=4.5u
+meas tran pvref avg reference_w from=2.5u to=4.5u
+meas tran pvcm avg common_mode_w from=2.5u to=4.5u
+meas tran plogic avg logic_w from=2.5u to=4.5u
+let power_mw = (pvdd + pvref + pvcm) * 1000
+let sequencer_mw = plogic * 1000
+let analog_mw = power_mw - sequencer_mw
+
+* conversions in the window: arm falls, code_valid rises, and one lsb decision on dp0 or dn0 each
+let half = v(vdd)[0] / 2
+let points = length(time)
+let later = time[1, points - 1]
+let inside = (later ge 2.5u) * (later le 4.5u)
+let arm_high = v(arm) gt half
+let valid_high = v(code_valid) gt half
+let lsb_high = ((v(dp0) gt half) + (v(dn0) gt half)) gt 0.5
+let starts = (1 - arm_high[1, points - 1]) * arm_high[0, points - 2] * inside
+let valids = valid_high[1, points - 1] * (1 - valid_high[0, points - 2]) * inside
+let decisions = lsb_high[1, points - 1] * (1 - lsb_high[0, points - 2]) * inside
+let conversions = mean(starts) * (points - 1)
+let codes_out = mean(valids) * (points - 1)
+let lsb_decisions = mean(decisions) * (points - 1)
+
+* each code, read one cycle after code_valid rises
+let code_word = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  let code_word = code_word + weight * (v(code$bit) gt half)
+  let weight = weight * 2
+end
+let valid_falls = (1 - valid_high[1, points - 1]) * valid_high[0, points - 2] * inside
+let index = 0
+while index < points - 1
+  if valid_falls[index] > 0.5
+    let code_now = code_word[index + 1]
+    let time_now = later[index] * 1e6
+    echo "code $&code_now at $&time_now us"
+  end
+  let index = index + 1
+end
+
+print conversions codes_out lsb_decisions
 print analog_mw sequencer_mw power_mw
+if conversions < 1.5 or codes_out < 1.5 or abs(lsb_decisions - conversions) > 0.5
+  echo "error: the channel did not convert (conversions $&conversions, codes $&codes_out, lsb decisions $&lsb_decisions)"
+  quit 1
+end
 .endc
 .end
