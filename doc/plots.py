@@ -82,7 +82,8 @@ def save(figure, path: Path) -> None:
 def plot_ron(run: Path, out: Path) -> None:
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     for corner in CORNERS:
-        figures = read_figures(bench_log(corner_runs(run, "mixer", corner)[0]))
+        # the model bench runs the mixer deck at each corner in CI
+        figures = read_figures(corner_runs(run, "model", corner)[0] / "mixer.log")
         levels = sorted(int(name[6:]) for name in figures if re.fullmatch(r"ron_mv\d+", name))
         if len(levels) != 10:
             raise MissingData(f"mixer {corner}: {len(levels)} ron levels, 10 expected")
@@ -183,6 +184,17 @@ def plot_recovery(run: Path, out: Path) -> None:
 
 # characteristics table
 
+# What each bench simulates. signoff calls a bench "schematic" whenever one of its blocks is.
+SOURCES = {
+    "model": "model",
+    "agreement": "model and extracted array",
+    "sequencer": "RTL in Icarus",
+    "flow": "routed on sky130hd",
+    "startup": "schematic",
+    "comparator": "schematic",
+}
+EXTRACTED = "extracted array, other blocks schematic"
+
 def spec_rows(configuration: Path) -> list[dict]:
     rows = []
     document = tomllib.loads(configuration.read_text())
@@ -195,7 +207,7 @@ def characteristics(run: Path, configuration: Path) -> list[str]:
     values: dict[str, list[tuple[str, float, str]]] = {}
     for row in read_csv(run / "spec" / "values.csv"):
         values.setdefault(row["row"], []).append((row["where"], float(row["value"]), row["netlist"]))
-    lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Netlist |", "|---|---|---|---|---|---|---|"]
+    lines = ["| Parameter | Min | Typ | Max | Unit | Limit | Source |", "|---|---|---|---|---|---|---|"]
     for spec in spec_rows(configuration):
         measured = values.get(spec["name"])
         if not measured:
@@ -212,10 +224,13 @@ def characteristics(run: Path, configuration: Path) -> list[str]:
         else:
             limit = "reported"
             typ = typical[0] if typical else None
-        netlists = sorted({netlist for _, _, netlist in measured})
+        bench = spec["figure"].split(".")[0]
+        source = "layout" if bench == "cdac_array" else SOURCES.get(bench, EXTRACTED)
+        if {netlist for _, _, netlist in measured} == {"layout"}:
+            source = "extracted layout"
         typ_text = f"{typ:.4g}" if typ is not None else ""
         lines.append(f"| {spec['about']} | {min(numbers):.4g} | {typ_text} | {max(numbers):.4g} "
-                     f"| {spec.get('unit', '')} | {limit} | {', '.join(netlists)} |")
+                     f"| {spec.get('unit', '')} | {limit} | {source} |")
     return lines
 
 

@@ -21,7 +21,7 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's own devic
 
 ## Results
 
-The table is the specification table of `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit bd9c00b (`.ci/run`, 3,464 s on 8 cores with nothing else running). An earlier run of commit fd0b7aa gave the same figures in every row. Every whole-circuit bench, and the hold, edge-sweep, noise and stability benches, simulate the extracted CDAC array with the schematics of the other blocks, which carry junction areas and estimated wire loads. The reference and comparator benches simulate schematics only. The power figure adds 0.15 mW for the sequencer, which is the plan's estimate and is not simulated. The offset is read from codes, so it moves in steps of half an LSB (0.49 mV), and the bench prints the buffer's output error in both chop states beside it. signoff words every status as "on the schematic" because some blocks of each bench are schematics.
+The table is the specification table of `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 85f2a23 (`.ci/run`, exit 0 in 6,013 s on 8 cores, with the three 0.5 ms hold runs of `make hold-long` beside it at the lowest priority). Every whole-circuit bench, and the hold, edge-sweep, noise and stability benches, simulate the extracted CDAC array with the schematics of the other blocks, which carry junction areas and estimated wire loads. The reference and comparator benches simulate schematics only. The model rows come from the numpy and scipy model, whose parameters the model bench measures at the same corner by block runs on the same netlists. The power bench simulates the synthesised sequencer at transistor level on the PDK's standard-cell netlists, which have no junction areas. The offset is read from codes, so it moves in steps of half an LSB (0.49 mV), and the bench prints the buffer's output error in both chop states beside it. signoff words every status as "on the schematic" because some blocks of each bench are schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -31,22 +31,22 @@ The table is the specification table of `signoff run signoff/bulquad.toml` as CI
 | Recovered phase error, every corner (transistors) | at most 2 | 0.098212 | deg | slow_cold | 0.0053777 | 0.098212 | met on the schematic | extracted array |
 | Residual input offset after chopping, before trim (transistors, mismatch) | at most 2 | 0.92193 | mV | fast_hot sample 4 | 0 | 0.92193 | met on the schematic | extracted array |
 | Input-referred analog noise per conversion at 125 C (transistors, .noise estimate) | at most 0.6 | 0.31278 | mVrms | fast_hot temp=125 | 0.2725 | 0.31278 | met on the schematic | extracted array |
-| Power at 1 MS/s (transistors) | at most 1.8 | 0.54903 | mW | typical | 0.54903 | 0.54903 | met on the schematic | extracted array |
+| Power at 1 MS/s (transistors) | at most 1.8 | 0.41676 | mW | typical | 0.41676 | 0.41676 | met on the schematic | extracted array |
 | Common-mode buffer phase margin with its sampler and CDAC load (transistors) | at least 60 | 65.963 | deg | typical | 65.963 | 68.605 | met on the schematic | extracted array |
 | Current reference start-up: time from the start of a 20 us supply ramp to 90 % of final current (transistors) | at most 30 | 17.543 | us | slow_cold | 15.155 | 17.543 | met on the schematic | schematic |
 | Current reference output current after the slow supply ramp (transistors) | at least 2 | 7.0765 | uA | slow_cold | 7.0765 | 15.496 | met on the schematic | schematic |
-| SNDR at 1 MS/s in the stand-alone mode (chop held), -1 dBFS tone near Nyquist (model) | at least 50 |  | dB |  |  |  | not measured | not built |
-| Dynamic range: full-scale amplitude over rms noise of the I part averaged over 4096 chopped pairs (model) | at least 90 |  | dB |  |  |  | not measured | not built |
-| SNDR stretch goal, same conditions (model) | at least 54 |  | dB |  |  |  | not measured (stretch) | not built |
-| Dynamic range stretch goal (model) | at least 96 |  | dB |  |  |  | not measured (stretch) | not built |
-| Model against transistors on the recovered magnitude of the 250 kHz tone | at most 1 |  | % |  |  |  | not measured | not built |
-| Sequencer self-checking bench: corrected codes off by more than 0.5 LSB, or a wrong chop order | at most 0 |  | count |  |  |  | not measured | not built |
-| Distinct output codes checked by the sequencer bench | at least 1024 |  | count |  |  |  | not measured | not built |
-| Outputs unknown after reset in Icarus | at most 0 |  | count |  |  |  | not measured | not built |
-| Worst setup slack of the routed sequencer, slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Worst hold slack of the routed sequencer, slow and fast corners with a 5 % derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Detailed-route and antenna violations of the routed sequencer | at most 0 |  | count |  |  |  | not measured | not built |
-| Core area of the routed sequencer (reported) | no limit |  | um2 |  |  |  | not measured (stretch) | not built |
+| SNDR at 1 MS/s in the stand-alone mode (chop held), -1 dBFS tone near Nyquist (model) | at least 50 | 57.45 | dB | fast_hot | 57.45 | 59.344 | met on the schematic | model, from block runs on the extracted array and schematics |
+| Dynamic range: full-scale amplitude over rms noise of the I part averaged over 4096 chopped pairs (model) | at least 90 | 100.39 | dB | fast_hot | 100.39 | 102.48 | met on the schematic | model, from block runs on the extracted array and schematics |
+| SNDR stretch goal, same conditions (model) | at least 54 | 57.45 | dB | fast_hot | 57.45 | 59.344 | met on the schematic (stretch) | model, from block runs on the extracted array and schematics |
+| Dynamic range stretch goal (model) | at least 96 | 100.39 | dB | fast_hot | 100.39 | 102.48 | met on the schematic (stretch) | model, from block runs on the extracted array and schematics |
+| Model against transistors on the recovered magnitude of the 250 kHz tone | at most 1 | 0.15865 | % | slow_cold | 0.041627 | 0.15865 | met on the schematic | model and extracted array |
+| Sequencer self-checking bench: corrected codes off by more than 0.5 LSB, or a wrong chop order | at most 0 | 0 | count | typical | 0 | 0 | met | RTL in Icarus |
+| Distinct output codes checked by the sequencer bench | at least 1024 | 1024 | count | typical | 1024 | 1024 | met | RTL in Icarus |
+| Outputs unknown after reset in Icarus | at most 0 | 0 | count | typical | 0 | 0 | met | RTL in Icarus |
+| Worst setup slack of the routed sequencer, slow and fast corners with a 5 % derate | at least 0 | 1.8953 | ns | typical | 1.8953 | 1.8953 | met | routed on sky130hd |
+| Worst hold slack of the routed sequencer, slow and fast corners with a 5 % derate | at least 0 | 0.1032 | ns | typical | 0.1032 | 0.1032 | met | routed on sky130hd |
+| Detailed-route and antenna violations of the routed sequencer | at most 0 | 0 | count | typical | 0 | 0 | met | routed on sky130hd |
+| Core area of the routed sequencer (reported) | no limit | 6277.3 | um2 | typical | 6277.3 | 6277.3 | measured (stretch) | routed on sky130hd |
 | Sample of a step 20 ns before the edge after a 20 us track, against a 100 ns track (transistors) | at most 0.5 | 0.010547 | LSB | fast_hot | 0.010547 | 0.010547 | met on the schematic | extracted array |
 | Same as hold_error at 1.62 V and 125 C (transistors) | at most 0.5 | 0.085914 | LSB | slow_cold temp=125 vdd=1.62 | 0.013517 | 0.085914 | met on the schematic | extracted array |
 | Held sample against its mean over 16 sampling-edge phases across one clk period at 1 MS/s (transistors) | at most 0.25 | 0.0044928 | LSB | typical | 0.002816 | 0.0044928 | met on the schematic | extracted array |
@@ -56,7 +56,7 @@ The table is the specification table of `signoff run signoff/bulquad.toml` as CI
 
 The drawn array has its own configuration, signoff/cdac_array.toml, which the same CI run signed off as SIGNOFF PASS: zero DRC errors in the PDK's KLayout deck and in Magic's full rules, an LVS match, every bank weight of the extracted array within 0.085 LSB of its unit count over 10 mismatch samples at each corner (limit 0.5), an area of 35,547 um2, and the planted layout fault caught.
 
-Rows that are not built yet, and every other open item, are listed in signoff/pending. The verdict of the bulquad run is SIGNOFF OPEN. Only SIGNOFF PASS is signed off.
+The verdict of the bulquad run is SIGNOFF PASS, with every row of the specification met, the stretch rows included, and the three planted faults of this configuration caught. The open items that remain are listed in signoff/pending, and doc/datasheet.md gives the figures by corner with their conditions and curves. Only SIGNOFF PASS is signed off.
 
 ## Quick start
 
@@ -64,7 +64,7 @@ On a machine with the tools below, these two commands do all the set-up (pip pac
 
 ```
 make channel   # tone recovery at typical: prints i_mv, q_mv, magnitude_mv, phase_deg and their errors
-make test      # pytest on the I/Q extraction and the transfer gain reader
+make test      # pytest on the I/Q extraction, the model and the transfer gain reader
 ```
 
 `make channel` draws the CDAC array, simulates the whole channel at the typical corner through `signoff sim` (about 30 CPU minutes, most of them in the mixer's refresh logic), and reads the record of tagged codes that the sequencer wrote.

@@ -94,3 +94,22 @@ Device voltages above vdd, from the hold bench (the largest Vgs, Vgd and Vds of 
 ## Run time
 
 - A whole-channel run took about 4 CPU minutes on the first cut. With the sample latch and the boost refresh the mixer grew from about 90 to 330 devices, and a run of 2.6 us took 101 s against 25 s with the first-cut mixer on the same extracted array (34,541 against 17,936 transient iterations). The extracted array adds about 15 %. The first channel and strobe runs on the new netlists stopped at signoff's 20-minute time-out on a loaded machine, so those benches now have 75 minutes.
+- A 10 ns maximum step on the offset bench (in place of the 1 ns that its print step sets) shortened a typical run from 7 min 51 s to 7 min 19 s with the same figures. The step count is set by the clock and logic edges, not by the print step, so the change was not kept.
+- The power bench with the sequencer's gate netlist at transistor level (204 cells of the PDK's standard-cell library) costs about 45 CPU minutes for 4.5 us, against about 8 minutes for 6.5 us with the sequencer in Icarus. Its window is two conversions (2.5 to 4.5 us).
+
+## Sequencer testbench
+
+- Weight errors on the last banks of the behavioural CDAC stopped conversions from converging, and smaller first banks left missing codes, because the redundancy repairs only decisions 1 to 5. The testbench's known weights differ from the unit counts on the first four banks only (244, 129, 65, 32 on one side and 243, 130, 64, 33 on the other), which gives all 1024 codes.
+- With unequal weights no corrected code stays within 0.5 LSB of the raw input everywhere. A code passes when it is within 0.5 LSB of the input less the weight error of the banks that a replay of the same decisions on the known weights switches.
+
+## Model
+
+- The model's unchopped flicker is drawn down to the lowest bin of the record, as the noise row integrates from 244 Hz. Drawn down to an eighth of that, the dynamic range at slow_cold falls from 102.5 to about 94.8 dB. The cause is a code step error at mid-scale from the small difference in transfer gain between the two sides. At slow_cold the top plates carry only 0.16 mV of noise to dither that step, so the pair difference follows the slow drift of the chopped flicker. The figure stays above the specification's 90 dB either way.
+- The model's circuit fault first used a 4.5 um boost capacitor on the rxin gates, and the SNDR at slow_cold stayed at 57.4 dB. At 3 um the on-resistance spreads from 258 ohm to 2.7 kohm and the SNDR falls to 35.5 dB (55.3 dB at typical, which still passes).
+
+## Sequencer flow
+
+- A `set_max_transition 1.5` in the SDC made OpenROAD stop with a segmentation fault in timing-driven placement at the ss, 1.28 V corner, where repair could not meet it. The SDC leaves the transition limit to each Liberty file.
+- The first floorplan was too small for the placement density. The core is 80 x 80 um on a 100 x 100 um die at a density of 0.55.
+- The PDK has no ss view of the standard cells at 125 C and 1.62 V, so the flow's slow corner is the slowest view there is (ss, -40 C, 1.28 V), which bounds the whole supply and temperature range from below.
+- In CI signoff ran the flow bench once for each of the three corners, although the bench has no corners, and the three runs gave the same figures. The cause was not looked into, and it costs about 10 CPU minutes.

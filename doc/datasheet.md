@@ -1,0 +1,211 @@
+# Bulquad chopped quadrature receiver
+
+Bulquad is a receiver channel for impedance spectroscopy of battery cells in an automotive battery-management chip, built on SKY130. The cell is excited with a tone, and its response reaches rxin through an off-chip transimpedance amplifier. A 10-bit SAR converter samples the response on the rising edge of the I clock and again on the rising edge of the Q clock a quarter period later, and converts each sample within 1 us. On alternate tone periods the mixer exchanges rxin and the buffered common-mode voltage on the capacitor array, so the pair differences (I0 - I1)/2 and (Q0 - Q1)/2 are free of the offset and low-frequency noise of everything behind the exchange. The channel also runs as a plain 10-bit, 1 MS/s converter with the exchange held.
+
+Tones from 10 mHz to 250 kHz are served. Below a few kHz the mixer tracks for up to three quarters of a tone period before it samples (75 s at 10 mHz), so the boosted gates of its switches are refreshed while tracking.
+
+The IP contains the analog channel (spice/bulquad.spice and one subcircuit a block) and the SAR sequencer (rtl/sequencer.sv). Only the CDAC unit array is drawn. The other analog blocks are schematics with junction areas and estimated wire loads, and the sequencer is synthesised and routed with the PDK's sky130_fd_sc_hd cells by the stock OpenROAD flow.
+
+## Block diagram
+
+```
+ rxin --------------------------+
+                                |        +-------------+  topp  +--------+   +-----------+
+ vcm_in --> [opamp, unity gain] +-vcmb-->|   mixer     |------->| preamp |-->| strongarm |--> cmp_p, cmp_n
+                 ^ chop                  | 4 bootstrap |------->|        |   | SR latch  |
+ clk_i, clk_q -------------------------->| gates       |  topn  +--------+   +-----------+
+                                         | sample latch|   |  |                  ^ clk, cmp_en
+                                         +-------------+   |  |                  |
+ [iref] --> bias of opamp and preamp        |  cdac_array --+--+ <-- cdac_driver <-- dp, dn
+                                            v sampled                            |
+ clk, rst_n, chop_en, sampled --> [sequencer] --> arm, sel_q, chop, cmp_en, dp, dn, code, tags
+```
+
+| Block | Source | Function |
+|---|---|---|
+| iref | spice/iref.spice | beta-multiplier current reference with a start-up branch |
+| opamp | spice/opamp.spice | two-stage Miller amplifier with a PMOS input pair, unity-gain buffer of vcm_in; its pair and mirror are chopped with the mixer |
+| mixer | spice/mixer.spice | four bootstrapped NMOS gates onto the top plates, the sample latch, and the boost refresh |
+| cdac_array | spice/cdac_array.spice, layout/cdac_array.py | differential array of 2 x 2 um MIM units, banks of 240, 128, 64, 32, 16, 16, 8, 4, 2 and 1 units a side, common centroid with a dummy ring |
+| cdac_driver | spice/cdac_driver.spice | bottom-plate drivers to vref or vss, monotonic switching |
+| preamp | spice/preamp.spice | PMOS-input preamplifier that keeps its gain over an input common mode of 0.03 to 0.55 V |
+| strongarm | spice/strongarm.spice | PMOS-input StrongARM latch with a NAND SR latch |
+| sequencer | rtl/sequencer.sv | synchroniser, 11 decisions, redundancy correction, chop order and output tags |
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | analog and digital supply |
+| rxin | in | 0.05 to 0.95 V | response tone (-1 dBFS about vcm) |
+| vcm_in | in | 0.5 V | common-mode reference, buffered on chip to vcmb |
+| vref | in | 0.5 V | CDAC reference, bottom plates only |
+| clk | in | 16 MHz, 1.8 V logic | sequencer and comparator clock |
+| clk_i, clk_q | in | 1.8 V logic | sampling clocks locked to the tone; their rising edges are the sampling instants |
+| rst_n | in | 1.8 V logic | asynchronous reset, active low |
+| chop_en | in | 1.8 V logic | 1 selects the chopped quadrature mode, 0 the stand-alone converter |
+| code[9:0] | out | 1.8 V logic | corrected code of the last conversion |
+| code_valid | out | 1.8 V logic | one clk cycle high when code is updated |
+| code_q | out | 1.8 V logic | 1 when code comes from a Q sample |
+| code_chop | out | 1.8 V logic | chop phase of the sample behind code |
+
+A code c stands for (c - 511.5) x 0.977 mV x a at the top plates, where a is the transfer gain of the top-plate node. a = 0.944061 was measured by `make transfer-gain` (the dac_step bench at typical on the extracted array) and is kept in bulquad/transfer_gain.txt.
+
+## Operating modes
+
+**Chopped quadrature (chop_en = 1).** The channel samples on alternate rising edges of clk_i and clk_q, in the order I0, Q0, I1, Q1. rxin is sampled on topp in chop phase 0 and on topn in phase 1, with vcmb on the other plate. With codes cI0, cQ0, cI1 and cQ1 of one pair,
+
+    I = (cI0 - cI1) / 2 x 0.977 mV x a        Q = (cQ0 - cQ1) / 2 x 0.977 mV x a
+
+For a tone vcm + A sin(2 pi f (t - tI) + phi), where tI is a rising edge of clk_i, I = A sin(phi) and Q = A cos(phi), so the magnitude is hypot(I, Q) and the phase atan2(I, Q). The I to Q spacing is a quarter period, which limits this mode to tones of 250 kHz and below. The record reader bulquad.recover does this arithmetic and checks the tags. chop_en is taken while the sequencer waits for an I0 edge, so a pair never mixes modes.
+
+**Stand-alone converter (chop_en = 0).** The channel samples on every rising edge of clk_i, chop stays 0, and the codes are plain offset-binary samples of rxin - vcmb. With clk_i at 1 MHz it converts at 1 MS/s. The comparator offset is not cancelled in this mode.
+
+**Reset.** rst_n low clears the sequencer, arms the mixer and selects the I clock and chop phase 0. The first conversion starts on the first selected edge after release.
+
+## Timing
+
+One conversion takes 16 cycles of clk (1 us at 16 MHz).
+
+| clk cycles | Activity |
+|---|---|
+| 0 to 3 | the selected rising edge sets the mixer's sample latch, which opens the switches at once; the sequencer's two-flop synchroniser sees `sampled` and lowers arm |
+| 3 to 14 | eleven decisions; the latch evaluates while clk is high, the decision is registered on the falling edge and the array settles in the low half; sel_q and chop advance one cycle after arm falls |
+| 14 | correction, code_valid, arm rises |
+| 14 to 16 | tracking, at least 125 ns before the next sampling edge |
+
+| Parameter | Min | Typ | Max | Unit | Note |
+|---|---|---|---|---|---|
+| clk frequency | | 16 | | MHz | |
+| clk_i, clk_q high time | 10 | | | ns | square clocks and strobes are both accepted |
+| spacing of sampling edges | 1 | | | us | |
+| tracking before a sampling edge | 125 | | 75 s | ns | the upper end is a 10 mHz tone |
+| sampling delay, clock edge to `sampled` | 0.22 | 0.29 | 0.47 | ns | channel bench, extracted array |
+
+The sampling instant is the raw clock edge through the mixer's own latch, never a resynchronised clock, and the same latch serves I and Q, so its delay shifts both samples alike. A sample is held until the conversion has started, whatever the high time of the clock.
+
+## Electrical characteristics
+
+The figures below come from `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 85f2a23 (`.ci/run`, exit 0 in 6,013 s on 8 cores, with the three 0.5 ms hold runs of `make hold-long` beside it at the lowest priority). Typ is the typical corner, and Min and Max are the extremes over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each. The Source column says what was simulated. "Extracted array" benches carry the extracted CDAC layout with the other analog blocks as schematics, which carry junction areas and estimated wire loads. The model takes its parameters from block runs at the same corner on the same netlists. 
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| typical | tt | 1.8 V | 27 C | typical |
+| slow_cold | ss | 1.62 V | -40 C | high |
+| fast_hot | ff | 1.98 V | 125 C | low |
+
+Every corner has vref = vcm_in = 0.5 V, rxin driven through 100 ohm, vcm_in through 1 kohm, vref through 10 ohm, and clocks with 1 ns edges through 50 ohm.
+
+| Parameter | Min | Typ | Max | Unit | Limit | Source |
+|---|---|---|---|---|---|---|
+| Recovered magnitude error, typical (transistors) | 0.3161 | 0.3161 | 0.3161 | % | at most 1 | extracted array, other blocks schematic |
+| Recovered phase error, typical (transistors) | 0.01836 | 0.01836 | 0.01836 | deg | at most 1 | extracted array, other blocks schematic |
+| Recovered magnitude error, every corner (transistors) | 0.3161 | 0.3161 | 1.66 | % | at most 2 | extracted array, other blocks schematic |
+| Recovered phase error, every corner (transistors) | 0.005378 | 0.01836 | 0.09821 | deg | at most 2 | extracted array, other blocks schematic |
+| Residual input offset after chopping, before trim (transistors, mismatch) | 0 | 0.461 | 0.9219 | mV | at most 2 | extracted array, other blocks schematic |
+| Input-referred analog noise per conversion at 125 C (transistors, .noise estimate) | 0.2725 | 0.2843 | 0.3128 | mVrms | at most 0.6 | extracted array, other blocks schematic |
+| Power at 1 MS/s (transistors) | 0.4168 | 0.4168 | 0.4168 | mW | at most 1.8 | extracted array, other blocks schematic |
+| Common-mode buffer phase margin with its sampler and CDAC load (transistors) | 65.96 | 65.96 | 68.61 | deg | at least 60 | extracted array, other blocks schematic |
+| Current reference start-up: time from the start of a 20 us supply ramp to 90 % of final current (transistors) | 15.16 | 16.27 | 17.54 | us | at most 30 | schematic |
+| Current reference output current after the slow supply ramp (transistors) | 7.076 | 10.34 | 15.5 | uA | at least 2 | schematic |
+| SNDR at 1 MS/s in the stand-alone mode (chop held), -1 dBFS tone near Nyquist (model) | 57.45 | 58.69 | 59.34 | dB | at least 50 | model |
+| Dynamic range: full-scale amplitude over rms noise of the I part averaged over 4096 chopped pairs (model) | 100.4 | 102.4 | 102.5 | dB | at least 90 | model |
+| SNDR stretch goal, same conditions (model) | 57.45 | 58.69 | 59.34 | dB | at least 54 | model |
+| Dynamic range stretch goal (model) | 100.4 | 102.4 | 102.5 | dB | at least 96 | model |
+| Model against transistors on the recovered magnitude of the 250 kHz tone | 0.04163 | 0.05736 | 0.1587 | % | at most 1 | model and extracted array |
+| Sequencer self-checking bench: corrected codes off by more than 0.5 LSB, or a wrong chop order | 0 | 0 | 0 | count | at most 0 | RTL in Icarus |
+| Distinct output codes checked by the sequencer bench | 1024 | 1024 | 1024 | count | at least 1024 | RTL in Icarus |
+| Outputs unknown after reset in Icarus | 0 | 0 | 0 | count | at most 0 | RTL in Icarus |
+| Worst setup slack of the routed sequencer, slow and fast corners with a 5 % derate | 1.895 | 1.895 | 1.895 | ns | at least 0 | routed on sky130hd |
+| Worst hold slack of the routed sequencer, slow and fast corners with a 5 % derate | 0.1032 | 0.1032 | 0.1032 | ns | at least 0 | routed on sky130hd |
+| Detailed-route and antenna violations of the routed sequencer | 0 | 0 | 0 | count | at most 0 | routed on sky130hd |
+| Core area of the routed sequencer (reported) | 6277 | 6277 | 6277 | um2 | reported | routed on sky130hd |
+| Sample of a step 20 ns before the edge after a 20 us track, against a 100 ns track (transistors) | 0.01055 |  | 0.01055 | LSB | at most 0.5 | extracted array, other blocks schematic |
+| Same as hold_error at 1.62 V and 125 C (transistors) | 0.01352 |  | 0.08591 | LSB | at most 0.5 | extracted array, other blocks schematic |
+| Held sample against its mean over 16 sampling-edge phases across one clk period at 1 MS/s (transistors) | 0.002816 | 0.004493 | 0.004493 | LSB | at most 0.25 | extracted array, other blocks schematic |
+| Recovered magnitude error with 20 ns strobes on clk_i and clk_q, typical (transistors) | 0.3161 | 0.3161 | 0.3161 | % | at most 1 | extracted array, other blocks schematic |
+| Recovered phase error with 20 ns strobes on clk_i and clk_q, typical (transistors) | 0.01836 | 0.01836 | 0.01836 | deg | at most 1 | extracted array, other blocks schematic |
+| Comparator offset against input common mode, largest deviation from its best straight line over 0.03 to 0.47 V (transistors, mismatch) | 0 | 0.01181 | 0.06388 | mV | at most 0.49 | schematic |
+
+Further figures of the same run:
+
+| Figure | typical | slow_cold | fast_hot | Unit | Bench, netlist |
+|---|---|---|---|---|---|
+| transfer gain a of the top-plate node | 0.9441 | 0.9547 | 0.9308 | | dac_step run of the model bench, layout |
+| Ron of the rxin gate, 0.05 to 0.95 V | 112 to 125 | 102 to 118 | 133 to 142 | ohm | mixer run of the model bench, schematic |
+| Ron spread, (max - min)/(max + min) | 5.3 | 7.2 | 3.3 | % | mixer run of the model bench, schematic |
+| sampling delay, clock edge to `sampled` | 0.29 | 0.47 | 0.22 | ns | channel, layout |
+| recovered magnitude of the 400 mV tone, transistors | 401.26 | 396.69 | 406.64 | mV | agreement, layout |
+| recovered magnitude of the 400 mV tone, model | 401.03 | 396.06 | 406.81 | mV | agreement, model |
+| THD of the -1 dBFS tone at 489 kHz | -80.0 | -81.6 | -72.7 | dBc | model |
+| rms of the I part averaged over 4096 pairs | 3.80 | 3.76 | 4.78 | uV | model |
+| of which unchopped flicker | 0.30 | 0.27 | 0.40 | uV | model |
+| dynamic range without flicker | 102.5 | 103.3 | 100.7 | dB | model |
+| residual offset of the averaged I part | 0.46 | 0.31 | 0.48 | mV | model |
+| power at 1 MS/s, stand-alone mode, whole circuit | 0.417 | | | mW | power, layout, sequencer as gates |
+| of which the sequencer's gates | 0.018 | | | mW | power, PDK standard-cell SPICE without junction areas or wire loads |
+
+| Sequencer figure | Value | Bench |
+|---|---|---|
+| failures in the self-checking testbench, both modes, square clocks and strobes | 0 | sequencer, Icarus |
+| distinct codes checked | 1024 | sequencer, Icarus |
+| unknown output bits after reset | 0 | sequencer, Icarus |
+| worst setup slack, ss -40 C 1.28 V and ff -40 C 1.95 V Liberty, 5 % derate | 1.895 | flow, routed on sky130hd (ns) |
+| worst hold slack, same corners | 0.103 | flow, routed on sky130hd (ns) |
+| detailed-route and antenna violations | 0 | flow |
+| core area | 6,277 | flow (um2) |
+
+## Typical curves
+
+Each plot is made by `python3 doc/plots.py build/signoff/bulquad` from the run folders of the CI run named above.
+
+![Ron against input](ron.png)
+
+On-resistance of the rxin pass gate against the input level at each corner (the mixer run of the model bench, schematic). The bootstrap holds the gate about vdd above the input, so Ron stays within 3.3 % (fast_hot) to 7.2 % (slow_cold) of its centre value over 0.05 to 0.95 V.
+
+![Comparator offset against common mode](comparator_offset.png)
+
+Offset of the preamplifier and latch against the input common mode, one line for each mismatch sample at each corner (comparator bench, schematic). The converter's fine decisions happen at 0.03 to 0.47 V. A constant offset is removed by the chopped pair, and only the curvature distorts a stand-alone record.
+
+![SNDR spectrum](sndr_spectrum.png)
+
+Spectrum of a coherent 4096-point record of a -1 dBFS tone at 489 kHz in the stand-alone mode, at the corner with the lowest SNDR (model, with parameters from block runs on the extracted array).
+
+![Dynamic range against averaged pairs](dynamic_range.png)
+
+Full scale over the rms of the I part averaged over N chopped pairs at each corner (model). The dynamic range grows by 3 dB for each doubling of N, which shows that the flicker noise left after chopping is small against the white noise.
+
+![Recovered magnitude and phase](recovery.png)
+
+Magnitude and phase error of the 250 kHz, 400 mV tone at 30 deg recovered from one chopped pair at each corner (channel bench, extracted array), against the specification's 2 % and 2 deg.
+
+## Layout
+
+![CDAC unit array](cdac_array.png)
+
+Only the CDAC unit array is drawn, by layout/cdac_array.py (klayout.db, `make layout`). Both sides' 512 units sit in one array of 32 x 32 units with a ring of dummy units. The p and n columns alternate and are mirrored, so the centroid of every bank of both sides lies at the array centre. The top plates are joined on met4 strips and the bottom plates on met3 tracks in 5 um channels between the columns, p lines leaving north and n lines south. A p+ guard ring tied to vss surrounds the array. The picture is made by `make layout-png`.
+
+| Figure | Value | Source |
+|---|---|---|
+| array size | 236.6 x 145.4 um plus the guard ring | layout |
+| area | 35,547 um2 | signoff/cdac_array.toml, CI run |
+| largest bank-weight error, 10 mismatch samples at each corner | 0.085 LSB (limit 0.5) | extracted array, CI run |
+| DRC (PDK KLayout deck and Magic full rules), LVS | clean, match | CI run |
+| routed sequencer, core area | 6,277 um2 | flow bench, sky130hd, CI run |
+
+## Verification
+
+Every figure of this datasheet comes from `signoff run` on signoff/bulquad.toml and signoff/cdac_array.toml as CI ran them in a fresh clone (`.ci/run`, exit 0 in 6,013 s on 8 cores, with the three 0.5 ms hold runs of `make hold-long` beside it at the lowest priority). The benches are plain ngspice decks or command benches, and signoff runs each one at the three corners of the table above, with ten fixed-seed mismatch samples where matching matters. Whole-circuit benches simulate every analog block at transistor level with the extracted CDAC array, and the sequencer in Icarus through d_cosim. The power bench replaces Icarus with the synthesised gate netlist of the sequencer on the PDK's standard-cell SPICE.
+
+Four planted faults are run by signoff, and each must fail its row: an open start-up branch of the reference (startup_current), a unit moved from bank 8 to bank 9 of the drawn array (bank_weight_error), chop advancing after the I sample instead of the Q sample (sequencer_bench), and boost capacitors of the rxin gates drawn 3 um instead of 11 um (sndr).
+
+The following are not covered, and signoff/pending lists each of them with its reason:
+
+- The 0.5 ms tracking case of the hold bench runs from `make hold-long` and not in CI. It has not yet run to its end.
+- Short overshoots of 0.3 to 0.45 V past the rails in the mixer's logic and boost devices have not been checked against a reliability limit of the PDK.
+- One refresh event moves 1.85 fC onto the tracking node against a 1 fC design target.
+- The transfer gain a moves by -1.6 to +1.2 % over the corners and crossings, because the top plates' extracted parasitics do not follow the MIM corner.
+- The reference current spreads from 7.1 to 15.5 uA over the corners against a 10 uA target.
+- CI takes 6,013 s on 8 cores against a 30-minute aim.
+
+The noise figures are estimates from .noise, because transient runs in ngspice are noiseless and ngspice has no periodic noise analysis. The model draws the unchopped flicker noise down to the lowest bin of a 4096-point record (244 Hz). Drawn down to an eighth of that frequency, the dynamic range at slow_cold falls to about 94.8 dB, which still meets the 90 dB row.
