@@ -104,7 +104,7 @@ A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.944061 is the transf
 | spice/ | one subcircuit a block (iref, opamp, mixer, cdac_array, cdac_driver, preamp, strongarm) and the analog top level bulquad.spice |
 | layout/ | cdac_array.py, the klayout.db script that draws the CDAC unit array (`make layout`) and its picture doc/cdac_array.png (`make layout-png`) |
 | rtl/ | the sequencer, which is all that is synthesised |
-| benches/ | ngspice testbenches; rig.spice is the whole-channel harness shared by channel, strobe, offset and power, hold.spice the long-tracking harness of hold and hold_long; crossings.toml and long.toml add the crossing corners and the 0.5 ms hold run to the sign-off configuration; sequencer_cosim.sv is the sequencer's d_cosim wrapper, which also writes the record of tagged codes with the time of each sample and of its clock edge, and sequencer.sh runs the sequencer's Icarus testbenches |
+| benches/ | ngspice testbenches; rig.spice is the whole-channel harness shared by channel, strobe, offset and agreement, rig_gates.spice the same harness with the sequencer's gate netlist in place of Icarus for power, hold.spice the long-tracking harness of hold and hold_long; crossings.toml and long.toml add the crossing corners and the 0.5 ms hold run to the sign-off configuration; sequencer_cosim.sv is the sequencer's d_cosim wrapper, which also writes the record of tagged codes with the time of each sample and of its clock edge, and sequencer.sh runs the sequencer's Icarus testbenches |
 | bulquad/ | I/Q extraction (`python3 -m bulquad.recover`), the transfer gain with its writer, the device-voltage reader of the hold bench (`python3 -m bulquad.stress`), and the model of errors and noise (model.py) with the block runs that feed it (blocks.py) and its two command benches (model_bench.py, agreement.py) |
 | signoff/ | the locked limits, the two sign-off configurations (bulquad.toml, kind models, and cdac_array.toml, kind analog) and the list of open items |
 | tests/ | pytest tests, their records in tests/cases, and planted faults in tests/faults |
