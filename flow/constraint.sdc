@@ -11,8 +11,9 @@ set_timing_derate -late 1.05
 set_input_transition 1.0 [all_inputs]
 set_load 0.005 [all_outputs]
 
-# the sr latch settles while clk is high, ahead of the falling-edge decision registers
-set_input_delay -clock clk -max 5.0 [get_ports {cmp_p cmp_n}]
+# the sr latch settles while clk is high, ahead of the falling-edge decision registers;
+# 20 ns is the comparator's decision time for a 0.25 mV input at slow_cold
+set_input_delay -clock clk -max 20.0 [get_ports {cmp_p cmp_n}]
 set_input_delay -clock clk -min 0.5 [get_ports {cmp_p cmp_n}]
 
 # cdac drivers, mixer and code outputs

@@ -54,6 +54,8 @@ The table is the specification table of `signoff run signoff/bulquad.toml` as CI
 | Recovered phase error with 20 ns strobes on clk_i and clk_q, typical (transistors) | at most 1 | 0.018361 | deg | typical | 0.018361 | 0.018361 | met on the schematic | extracted array |
 | Comparator offset against input common mode, largest deviation from its best straight line over 0.03 to 0.47 V (transistors, mismatch) | at most 0.49 | 0.06388 | mV | fast_hot sample 10 | 0 | 0.06388 | met on the schematic | schematic |
 
+After that run the input delay of cmp_p and cmp_n in flow/constraint.sdc was raised from 5 to 20 ns, the comparator's decision time at slow_cold. The flow bench alone then gave 1.886 ns of setup slack, 0.102 ns of hold slack, no violations and the same area (`signoff sim signoff/bulquad.toml flow --corner typical`); the rest of CI was not run again.
+
 The drawn array has its own configuration, signoff/cdac_array.toml, which the same CI run signed off as SIGNOFF PASS: zero DRC errors in the PDK's KLayout deck and in Magic's full rules, an LVS match, every bank weight of the extracted array within 0.085 LSB of its unit count over 10 mismatch samples at each corner (limit 0.5), an area of 35,547 um2, and the planted layout fault caught.
 
 The verdict of the bulquad run is SIGNOFF PASS, with every row of the specification met, the stretch rows included, and the three planted faults of this configuration caught. The open items that remain are listed in signoff/pending, and doc/datasheet.md gives the figures by corner with their conditions and curves. Only SIGNOFF PASS is signed off.

@@ -150,10 +150,12 @@ Further figures of the same run:
 | failures in the self-checking testbench, both modes, square clocks and strobes | 0 | sequencer, Icarus |
 | distinct codes checked | 1024 | sequencer, Icarus |
 | unknown output bits after reset | 0 | sequencer, Icarus |
-| worst setup slack, ss -40 C 1.28 V and ff -40 C 1.95 V Liberty, 5 % derate | 1.895 | flow, routed on sky130hd (ns) |
-| worst hold slack, same corners | 0.103 | flow, routed on sky130hd (ns) |
+| worst setup slack, ss -40 C 1.28 V and ff -40 C 1.95 V Liberty, 5 % derate | 1.886 | flow, routed on sky130hd (ns) |
+| worst hold slack, same corners | 0.102 | flow, routed on sky130hd (ns) |
 | detailed-route and antenna violations | 0 | flow |
 | core area | 6,277 | flow (um2) |
+
+The sequencer figures come from the flow bench run alone (`signoff sim signoff/bulquad.toml flow --corner typical`) after the CI run, with the comparator outputs' input delay raised from 5 to 20 ns in flow/constraint.sdc. The CI run of 85f2a23, with 5 ns, gave 1.895 ns of setup and 0.103 ns of hold slack and the same violations and area. The worst setup path is the bounded path from `sampled` into the synchroniser in both runs.
 
 ## Typical curves
 
