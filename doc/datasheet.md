@@ -197,7 +197,7 @@ Only the CDAC unit array is drawn, by layout/cdac_array.py (klayout.db, `make la
 
 ## Verification
 
-Every figure of this datasheet comes from `signoff run` on signoff/bulquad.toml and signoff/cdac_array.toml as CI ran them in a fresh clone (`.ci/run`, exit 0 in 6,013 s on 8 cores, with the three 0.5 ms hold runs of `make hold-long` beside it at the lowest priority). The benches are plain ngspice decks or command benches, and signoff runs each one at the three corners of the table above, with ten fixed-seed mismatch samples where matching matters. Whole-circuit benches simulate every analog block at transistor level with the extracted CDAC array, and the sequencer in Icarus through d_cosim. The power bench replaces Icarus with the synthesised gate netlist of the sequencer on the PDK's standard-cell SPICE.
+Unless a figure names another run, it comes from `signoff run` on signoff/bulquad.toml and signoff/cdac_array.toml as CI ran them in a fresh clone (`.ci/run`, exit 0 in 6,013 s on 8 cores, with the three 0.5 ms hold runs of `make hold-long` beside it at the lowest priority). The benches are plain ngspice decks or command benches, and signoff runs each analog bench at the three corners of the table above, with ten fixed-seed mismatch samples where matching matters. Whole-circuit benches simulate every analog block at transistor level with the extracted CDAC array, and the sequencer in Icarus through d_cosim. The power bench replaces Icarus with the synthesised gate netlist of the sequencer on the PDK's standard-cell SPICE.
 
 Four planted faults are run by signoff, and each must fail its row: an open start-up branch of the reference (startup_current), a unit moved from bank 8 to bank 9 of the drawn array (bank_weight_error), chop advancing after the I sample instead of the Q sample (sequencer_bench), and boost capacitors of the rxin gates drawn 3 um instead of 11 um (sndr).
 
@@ -208,6 +208,7 @@ The following are not covered, and signoff/pending lists each of them with its r
 - One refresh event moves 1.85 fC onto the tracking node against a 1 fC design target.
 - The transfer gain a moves by -1.6 to +1.2 % over the corners and crossings, because the top plates' extracted parasitics do not follow the MIM corner.
 - The reference current spreads from 7.1 to 15.5 uA over the corners against a 10 uA target.
+- The sequencer's gate netlist is simulated without junction areas and wire loads, which the PDK's standard-cell SPICE does not carry, so its 0.018 mW reads low.
 - CI takes 6,013 s on 8 cores against a 30-minute aim.
 
-The noise figures are estimates from .noise, because transient runs in ngspice are noiseless and ngspice has no periodic noise analysis. The model draws the unchopped flicker noise down to the lowest bin of a 4096-point record (244 Hz). Drawn down to an eighth of that frequency, the dynamic range at slow_cold falls to about 94.8 dB, which still meets the 90 dB row.
+The noise figures are estimates from .noise, because transient runs in ngspice are noiseless and ngspice has no periodic noise analysis. The model draws the unchopped flicker noise down to the lowest bin of a 4096-point record (244 Hz). In a model run made outside CI with the flicker drawn down to an eighth of that frequency, the dynamic range at slow_cold fell to about 94.8 dB, which still meets the 90 dB row.
