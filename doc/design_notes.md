@@ -104,7 +104,7 @@ Device voltages above vdd, from the hold bench (the largest Vgs, Vgd and Vds of 
 
 ## Model
 
-- The model's unchopped flicker is drawn down to the lowest bin of the record, as the noise row integrates from 244 Hz. Drawn down to an eighth of that, the dynamic range at slow_cold falls from 102.5 to about 94.8 dB. The cause is a code step error at mid-scale from the small difference in transfer gain between the two sides. At slow_cold the top plates carry only 0.16 mV of noise to dither that step, so the pair difference follows the slow drift of the chopped flicker. The figure stays above the specification's 90 dB either way.
+- The model's unchopped flicker is drawn down to the lowest bin of the record, as the noise row integrates from 244 Hz. In a model run made outside CI with the flicker drawn down to an eighth of that, the dynamic range at slow_cold fell from 102.5 to about 94.8 dB. The cause is a code step error at mid-scale from the small difference in transfer gain between the two sides. At slow_cold the top plates carry only 0.16 mV of noise to dither that step, so the pair difference follows the slow drift of the chopped flicker. The figure stays above the specification's 90 dB either way.
 - The model's circuit fault first used a 4.5 um boost capacitor on the rxin gates, and the SNDR at slow_cold stayed at 57.4 dB. At 3 um the on-resistance spreads from 258 ohm to 2.7 kohm and the SNDR falls to 35.5 dB (55.3 dB at typical, which still passes).
 
 ## Sequencer flow
