@@ -70,6 +70,15 @@ def read_csv(path: Path) -> list[dict[str, str]]:
     return rows
 
 
+def finish(figure, axes, xlabel: str, ylabel: str, path: Path, legend: bool = True) -> None:
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.grid(True, alpha=0.3)
+    if legend:
+        axes.legend(fontsize=8)
+    save(figure, path)
+
+
 def save(figure, path: Path) -> None:
     figure.tight_layout()
     figure.savefig(path, dpi=100)
@@ -89,12 +98,8 @@ def plot_ron(run: Path, out: Path) -> None:
             raise MissingData(f"mixer {corner}: {len(levels)} ron levels, 10 expected")
         axes.plot([level / 1000 for level in levels], [figures[f"ron_mv{level}"] for level in levels],
                   marker="o", color=COLOURS[corner], label=corner)
-    axes.set_xlabel("rxin (V)")
-    axes.set_ylabel("Ron (ohm)")
     axes.set_ylim(bottom=0)
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    save(figure, out / "ron.png")
+    finish(figure, axes, "rxin (V)", "Ron (ohm)", out / "ron.png")
 
 
 # comparator offset against common mode
@@ -111,11 +116,7 @@ def plot_offset(run: Path, out: Path) -> None:
                 raise MissingData(f"{sample}: no {', '.join(missing)}")
             axes.plot(common_modes, [figures[name] for name in names], color=COLOURS[corner],
                       alpha=0.6, linewidth=1, label=corner if index == 0 else None)
-    axes.set_xlabel("input common mode (V)")
-    axes.set_ylabel("offset (mV)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    save(figure, out / "comparator_offset.png")
+    finish(figure, axes, "input common mode (V)", "offset (mV)", out / "comparator_offset.png")
 
 
 # model spectrum at the worst corner
@@ -135,12 +136,9 @@ def plot_spectrum(run: Path, out: Path) -> None:
     power = [float(row["power_dbfs"]) for row in rows]
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     axes.plot(frequency, power, linewidth=0.7, color=COLOURS[corner])
-    axes.set_xlabel("frequency (kHz)")
-    axes.set_ylabel("power (dBFS)")
     axes.set_ylim(-140, 5)
     axes.set_title(f"{corner}, SNDR {sndr:.1f} dB", fontsize=9)
-    axes.grid(True, alpha=0.3)
-    save(figure, out / "sndr_spectrum.png")
+    finish(figure, axes, "frequency (kHz)", "power (dBFS)", out / "sndr_spectrum.png", legend=False)
 
 
 # dynamic range against averaged pairs
@@ -152,11 +150,7 @@ def plot_dynamic_range(run: Path, out: Path) -> None:
         axes.semilogx([float(row["pairs"]) for row in rows], [float(row["dr_db"]) for row in rows],
                       marker="o", base=2, color=COLOURS[corner], label=corner)
     axes.axhline(90, color="grey", linestyle="--", linewidth=1)
-    axes.set_xlabel("averaged chopped pairs")
-    axes.set_ylabel("dynamic range (dB)")
-    axes.grid(True, alpha=0.3)
-    axes.legend(fontsize=8)
-    save(figure, out / "dynamic_range.png")
+    finish(figure, axes, "averaged chopped pairs", "dynamic range (dB)", out / "dynamic_range.png")
 
 
 # recovered tone at each corner
