@@ -38,7 +38,7 @@ varm armsrc 0 pwl(
 + 18206.5n 0 18893n 0 18894n {vdd})
 rarm armsrc arm 50
 
-xmix vdd vss rxin vcmb topp topn clk clk_i clk_q arm sel_q chop sampled mixer
+xmix vdd vss rxin vcmb topp topn clk_i clk_q arm sel_q chop recharge share sampled mixer
 xdac topp topn vref vss bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cdac_array
 xdrv vdd vss vref low low low low low low low low low low low low low low low low low low low low
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cdac_driver
@@ -47,6 +47,8 @@ xdrv vdd vss vref low low low low low low low low low low low low low low low lo
 cpre_p topp vss 40f
 cpre_n topn vss 40f
 csampled sampled vss 5f
+
+.include refresh.spice
 
 .control
 save v(topp) v(topn)

@@ -17,8 +17,9 @@ vrefs vrefsrc 0 {vref}
 rref vrefsrc vref 10
 
 * clk runs throughout, edge 1 at t_edge ends the long track and edge 2 a 100 ns track
-* Edge 1 lands 3 ns after a refresh event has re-boosted the spare boosts from rxin, because the
-* refresh repeats every 1 us from arm and t_edge is a whole number of microseconds plus 896 ns.
+* arm rises just before the clk edge at 205 ns, so the refresh counts from that edge and every
+* recharge ends at a whole number of microseconds plus 955 ns, when the spare boosts are re-boosted
+* from rxin. Edge 1 lands 3 ns later, since t_edge is a whole number of microseconds plus 958 ns.
 vtedge tedge 0 {t_edge}
 vclk clksrc 0 pulse(0 {vdd} 17n 1n 1n 30.25n 62.5n)
 rclk clksrc clk 50
@@ -32,7 +33,7 @@ vclkq clk_q 0 0
 vsel sel_q 0 0
 vchop chop 0 0
 
-xmix vdd vss rxin vcmb topp topn clk clk_i clk_q arm sel_q chop sampled mixer
+xmix vdd vss rxin vcmb topp topn clk_i clk_q arm sel_q chop recharge share sampled mixer
 xdac topp topn vref vss bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cdac_array
 xdrv vdd vss vref low low low low low low low low low low low low low low low low low low low low
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cdac_driver
@@ -40,6 +41,8 @@ xdrv vdd vss vref low low low low low low low low low low low low low low low lo
 cpre_p topp vss 40f
 cpre_n topn vss 40f
 csampled sampled vss 5f
+
+.include refresh.spice
 
 .control
 * the track length comes from the deck as the voltage of vtedge
@@ -56,29 +59,21 @@ set t_short = "$&t_short"
 set t_gate = "$&t_gate"
 * Only the last 3 us are stored. They hold three refresh cycles, both sampling edges and the short track.
 save
-+ v(vdd) v(vss) v(rxin) v(vcmb) v(topp) v(topn) v(clk) v(clk_i)
-+ v(clk_q) v(arm) v(sel_q) v(chop) v(sampled) v(xmix.b_cn) v(xmix.b_cp) v(xmix.b_rn)
-+ v(xmix.b_rp) v(xmix.bs_cn) v(xmix.bs_cp) v(xmix.bs_rn) v(xmix.bs_rp) v(xmix.chopb) v(xmix.ck0) v(xmix.ckb0)
-+ v(xmix.clear) v(xmix.g_cn) v(xmix.g_cp) v(xmix.g_rn) v(xmix.g_rp) v(xmix.gs_cn) v(xmix.gs_cp) v(xmix.gs_rn)
-+ v(xmix.gs_rp) v(xmix.kick0) v(xmix.kick1) v(xmix.latch) v(xmix.latch_b) v(xmix.m0) v(xmix.m1) v(xmix.m2)
-+ v(xmix.m3) v(xmix.master) v(xmix.master_b) v(xmix.mb0) v(xmix.mb1) v(xmix.mb2) v(xmix.mb3) v(xmix.mn0a)
-+ v(xmix.mn0b) v(xmix.mn1a) v(xmix.mn1b) v(xmix.mn2a) v(xmix.mn2b) v(xmix.mn3a) v(xmix.mn3b) v(xmix.mp0a)
-+ v(xmix.mp0b) v(xmix.mp0r) v(xmix.mp1a) v(xmix.mp1b) v(xmix.mp1r) v(xmix.mp2a) v(xmix.mp2b) v(xmix.mp2r)
-+ v(xmix.mp3a) v(xmix.mp3b) v(xmix.mp3r) v(xmix.on0) v(xmix.on0b) v(xmix.on0bd) v(xmix.on0d) v(xmix.on0x)
-+ v(xmix.on1) v(xmix.on1b) v(xmix.on1bd) v(xmix.on1d) v(xmix.on1x) v(xmix.pick_i) v(xmix.pick_q) v(xmix.pulse)
-+ v(xmix.pulse_b) v(xmix.q0) v(xmix.q1) v(xmix.q2) v(xmix.q3) v(xmix.qb0) v(xmix.qb1) v(xmix.qb2)
-+ v(xmix.qb3) v(xmix.recharge) v(xmix.recharge_b) v(xmix.run0) v(xmix.run0b) v(xmix.run0bd) v(xmix.run0d) v(xmix.run1)
-+ v(xmix.run1b) v(xmix.run1bd) v(xmix.run1d) v(xmix.sample_clk) v(xmix.sample_clkb) v(xmix.sel_qb) v(xmix.share) v(xmix.share_b)
-+ v(xmix.share_d1) v(xmix.share_d2) v(xmix.share_d3) v(xmix.sn0a) v(xmix.sn0b) v(xmix.sn1a) v(xmix.sn1b) v(xmix.sn2a)
-+ v(xmix.sn2b) v(xmix.sn3a) v(xmix.sn3b) v(xmix.sp0a) v(xmix.sp0b) v(xmix.sp0r) v(xmix.sp1a) v(xmix.sp1b)
-+ v(xmix.sp1r) v(xmix.sp2a) v(xmix.sp2b) v(xmix.sp2r) v(xmix.sp3a) v(xmix.sp3b) v(xmix.sp3r) v(xmix.t_cn)
-+ v(xmix.t_cp) v(xmix.t_rn) v(xmix.t_rp) v(xmix.trackb) v(xmix.trackc) v(xmix.ts_cn) v(xmix.ts_cp) v(xmix.ts_rn)
-+ v(xmix.ts_rp) v(xmix.wslv) v(xmix.x_cn) v(xmix.x_cp) v(xmix.x_rn) v(xmix.x_rp) v(xmix.xkick0) v(xmix.xkick1)
-+ v(xmix.xmst) v(xmix.xon0) v(xmix.xon1) v(xmix.xpick) v(xmix.xpls) v(xmix.xrch) v(xmix.xrset0) v(xmix.xrset1)
-+ v(xmix.xrun0) v(xmix.xrun1) v(xmix.xs_cn) v(xmix.xs_cp) v(xmix.xs_rn) v(xmix.xs_rp) v(xmix.xseli) v(xmix.xselq)
-+ v(xmix.xshr) v(xmix.xslv) v(xmix.xtrk) v(xmix.y_cn) v(xmix.y_cp) v(xmix.y_rn) v(xmix.y_rp) v(xmix.ymst)
-+ v(xmix.yrch) v(xmix.yshr) v(xmix.yslv) v(xmix.z_cn) v(xmix.z_cp) v(xmix.z_rn) v(xmix.z_rp) v(xmix.zs_cn)
-+ v(xmix.zs_cp) v(xmix.zs_rn) v(xmix.zs_rp)
++ v(vdd) v(vss) v(rxin) v(vcmb) v(topp) v(topn) v(clk_i) v(clk_q)
++ v(arm) v(sel_q) v(chop) v(recharge) v(share) v(sampled) v(xmix.b_cn) v(xmix.b_cp)
++ v(xmix.b_rn) v(xmix.b_rp) v(xmix.bs_cn) v(xmix.bs_cp) v(xmix.bs_rn) v(xmix.bs_rp) v(xmix.chopb) v(xmix.g_cn)
++ v(xmix.g_cp) v(xmix.g_rn) v(xmix.g_rp) v(xmix.gs_cn) v(xmix.gs_cp) v(xmix.gs_rn) v(xmix.gs_rp) v(xmix.kick0)
++ v(xmix.kick1) v(xmix.latch) v(xmix.latch_b) v(xmix.master) v(xmix.master_b) v(xmix.on0) v(xmix.on0b) v(xmix.on0bd)
++ v(xmix.on0d) v(xmix.on0x) v(xmix.on1) v(xmix.on1b) v(xmix.on1bd) v(xmix.on1d) v(xmix.on1x) v(xmix.pick_i)
++ v(xmix.pick_q) v(xmix.pulse) v(xmix.pulse_b) v(xmix.recharge_b) v(xmix.recharge_t) v(xmix.run0) v(xmix.run0b) v(xmix.run0bd)
++ v(xmix.run0d) v(xmix.run1) v(xmix.run1b) v(xmix.run1bd) v(xmix.run1d) v(xmix.sample_clk) v(xmix.sample_clkb) v(xmix.sel_qb)
++ v(xmix.share_b) v(xmix.share_d1) v(xmix.share_d2) v(xmix.share_d3) v(xmix.share_t) v(xmix.t_cn) v(xmix.t_cp) v(xmix.t_rn)
++ v(xmix.t_rp) v(xmix.trackb) v(xmix.trackc) v(xmix.ts_cn) v(xmix.ts_cp) v(xmix.ts_rn) v(xmix.ts_rp) v(xmix.wslv)
++ v(xmix.x_cn) v(xmix.x_cp) v(xmix.x_rn) v(xmix.x_rp) v(xmix.xkick0) v(xmix.xkick1) v(xmix.xmst) v(xmix.xon0)
++ v(xmix.xon1) v(xmix.xpick) v(xmix.xpls) v(xmix.xrch) v(xmix.xrset0) v(xmix.xrset1) v(xmix.xrun0) v(xmix.xrun1)
++ v(xmix.xs_cn) v(xmix.xs_cp) v(xmix.xs_rn) v(xmix.xs_rp) v(xmix.xseli) v(xmix.xselq) v(xmix.xshr) v(xmix.xslv)
++ v(xmix.xtrk) v(xmix.y_cn) v(xmix.y_cp) v(xmix.y_rn) v(xmix.y_rp) v(xmix.ymst) v(xmix.yslv) v(xmix.z_cn)
++ v(xmix.z_cp) v(xmix.z_rn) v(xmix.z_rp) v(xmix.zs_cn) v(xmix.zs_cp) v(xmix.zs_rn) v(xmix.zs_rp)
 tran 2n $t_stop $t_keep 20n
 let long_p = -1
 let long_n = -1
@@ -114,27 +109,19 @@ print hold_error_lsb vgs_rp_end_v vgs_cn_end_v
 set wr_vecnames
 set wr_singlescale
 wrdata stress.txt
-+ v(vdd) v(vss) v(rxin) v(vcmb) v(topp) v(topn) v(clk) v(clk_i)
-+ v(clk_q) v(arm) v(sel_q) v(chop) v(sampled) v(xmix.b_cn) v(xmix.b_cp) v(xmix.b_rn)
-+ v(xmix.b_rp) v(xmix.bs_cn) v(xmix.bs_cp) v(xmix.bs_rn) v(xmix.bs_rp) v(xmix.chopb) v(xmix.ck0) v(xmix.ckb0)
-+ v(xmix.clear) v(xmix.g_cn) v(xmix.g_cp) v(xmix.g_rn) v(xmix.g_rp) v(xmix.gs_cn) v(xmix.gs_cp) v(xmix.gs_rn)
-+ v(xmix.gs_rp) v(xmix.kick0) v(xmix.kick1) v(xmix.latch) v(xmix.latch_b) v(xmix.m0) v(xmix.m1) v(xmix.m2)
-+ v(xmix.m3) v(xmix.master) v(xmix.master_b) v(xmix.mb0) v(xmix.mb1) v(xmix.mb2) v(xmix.mb3) v(xmix.mn0a)
-+ v(xmix.mn0b) v(xmix.mn1a) v(xmix.mn1b) v(xmix.mn2a) v(xmix.mn2b) v(xmix.mn3a) v(xmix.mn3b) v(xmix.mp0a)
-+ v(xmix.mp0b) v(xmix.mp0r) v(xmix.mp1a) v(xmix.mp1b) v(xmix.mp1r) v(xmix.mp2a) v(xmix.mp2b) v(xmix.mp2r)
-+ v(xmix.mp3a) v(xmix.mp3b) v(xmix.mp3r) v(xmix.on0) v(xmix.on0b) v(xmix.on0bd) v(xmix.on0d) v(xmix.on0x)
-+ v(xmix.on1) v(xmix.on1b) v(xmix.on1bd) v(xmix.on1d) v(xmix.on1x) v(xmix.pick_i) v(xmix.pick_q) v(xmix.pulse)
-+ v(xmix.pulse_b) v(xmix.q0) v(xmix.q1) v(xmix.q2) v(xmix.q3) v(xmix.qb0) v(xmix.qb1) v(xmix.qb2)
-+ v(xmix.qb3) v(xmix.recharge) v(xmix.recharge_b) v(xmix.run0) v(xmix.run0b) v(xmix.run0bd) v(xmix.run0d) v(xmix.run1)
-+ v(xmix.run1b) v(xmix.run1bd) v(xmix.run1d) v(xmix.sample_clk) v(xmix.sample_clkb) v(xmix.sel_qb) v(xmix.share) v(xmix.share_b)
-+ v(xmix.share_d1) v(xmix.share_d2) v(xmix.share_d3) v(xmix.sn0a) v(xmix.sn0b) v(xmix.sn1a) v(xmix.sn1b) v(xmix.sn2a)
-+ v(xmix.sn2b) v(xmix.sn3a) v(xmix.sn3b) v(xmix.sp0a) v(xmix.sp0b) v(xmix.sp0r) v(xmix.sp1a) v(xmix.sp1b)
-+ v(xmix.sp1r) v(xmix.sp2a) v(xmix.sp2b) v(xmix.sp2r) v(xmix.sp3a) v(xmix.sp3b) v(xmix.sp3r) v(xmix.t_cn)
-+ v(xmix.t_cp) v(xmix.t_rn) v(xmix.t_rp) v(xmix.trackb) v(xmix.trackc) v(xmix.ts_cn) v(xmix.ts_cp) v(xmix.ts_rn)
-+ v(xmix.ts_rp) v(xmix.wslv) v(xmix.x_cn) v(xmix.x_cp) v(xmix.x_rn) v(xmix.x_rp) v(xmix.xkick0) v(xmix.xkick1)
-+ v(xmix.xmst) v(xmix.xon0) v(xmix.xon1) v(xmix.xpick) v(xmix.xpls) v(xmix.xrch) v(xmix.xrset0) v(xmix.xrset1)
-+ v(xmix.xrun0) v(xmix.xrun1) v(xmix.xs_cn) v(xmix.xs_cp) v(xmix.xs_rn) v(xmix.xs_rp) v(xmix.xseli) v(xmix.xselq)
-+ v(xmix.xshr) v(xmix.xslv) v(xmix.xtrk) v(xmix.y_cn) v(xmix.y_cp) v(xmix.y_rn) v(xmix.y_rp) v(xmix.ymst)
-+ v(xmix.yrch) v(xmix.yshr) v(xmix.yslv) v(xmix.z_cn) v(xmix.z_cp) v(xmix.z_rn) v(xmix.z_rp) v(xmix.zs_cn)
-+ v(xmix.zs_cp) v(xmix.zs_rn) v(xmix.zs_rp)
++ v(vdd) v(vss) v(rxin) v(vcmb) v(topp) v(topn) v(clk_i) v(clk_q)
++ v(arm) v(sel_q) v(chop) v(recharge) v(share) v(sampled) v(xmix.b_cn) v(xmix.b_cp)
++ v(xmix.b_rn) v(xmix.b_rp) v(xmix.bs_cn) v(xmix.bs_cp) v(xmix.bs_rn) v(xmix.bs_rp) v(xmix.chopb) v(xmix.g_cn)
++ v(xmix.g_cp) v(xmix.g_rn) v(xmix.g_rp) v(xmix.gs_cn) v(xmix.gs_cp) v(xmix.gs_rn) v(xmix.gs_rp) v(xmix.kick0)
++ v(xmix.kick1) v(xmix.latch) v(xmix.latch_b) v(xmix.master) v(xmix.master_b) v(xmix.on0) v(xmix.on0b) v(xmix.on0bd)
++ v(xmix.on0d) v(xmix.on0x) v(xmix.on1) v(xmix.on1b) v(xmix.on1bd) v(xmix.on1d) v(xmix.on1x) v(xmix.pick_i)
++ v(xmix.pick_q) v(xmix.pulse) v(xmix.pulse_b) v(xmix.recharge_b) v(xmix.recharge_t) v(xmix.run0) v(xmix.run0b) v(xmix.run0bd)
++ v(xmix.run0d) v(xmix.run1) v(xmix.run1b) v(xmix.run1bd) v(xmix.run1d) v(xmix.sample_clk) v(xmix.sample_clkb) v(xmix.sel_qb)
++ v(xmix.share_b) v(xmix.share_d1) v(xmix.share_d2) v(xmix.share_d3) v(xmix.share_t) v(xmix.t_cn) v(xmix.t_cp) v(xmix.t_rn)
++ v(xmix.t_rp) v(xmix.trackb) v(xmix.trackc) v(xmix.ts_cn) v(xmix.ts_cp) v(xmix.ts_rn) v(xmix.ts_rp) v(xmix.wslv)
++ v(xmix.x_cn) v(xmix.x_cp) v(xmix.x_rn) v(xmix.x_rp) v(xmix.xkick0) v(xmix.xkick1) v(xmix.xmst) v(xmix.xon0)
++ v(xmix.xon1) v(xmix.xpick) v(xmix.xpls) v(xmix.xrch) v(xmix.xrset0) v(xmix.xrset1) v(xmix.xrun0) v(xmix.xrun1)
++ v(xmix.xs_cn) v(xmix.xs_cp) v(xmix.xs_rn) v(xmix.xs_rp) v(xmix.xseli) v(xmix.xselq) v(xmix.xshr) v(xmix.xslv)
++ v(xmix.xtrk) v(xmix.y_cn) v(xmix.y_cp) v(xmix.y_rn) v(xmix.y_rp) v(xmix.ymst) v(xmix.yslv) v(xmix.z_cn)
++ v(xmix.z_cp) v(xmix.z_rn) v(xmix.z_rp) v(xmix.zs_cn) v(xmix.zs_cp) v(xmix.zs_rn) v(xmix.zs_rp)
 .endc

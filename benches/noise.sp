@@ -21,7 +21,7 @@ rlatch xdut.xmix.latch 0 1k noisy=0
 vboost boostsrc 0 {vcm + 0.85*vdd}
 rboostp boostsrc xdut.xmix.g_rp 10meg noisy=0
 rboostn boostsrc xdut.xmix.g_cn 10meg noisy=0
-xdut vdd vss rxin vcm_in vref low low low high low low low
+xdut vdd vss rxin vcm_in vref low low low high low low low low low
 + low low low low low low low low low low low low low low low low low low low low cmp_p cmp_n sampled bulquad
 
 * preamplifier alone with its latch, biased from its own reference, input common mode swept

@@ -26,12 +26,13 @@ abridge [clk sampled rst_n chop_en cmp_p cmp_n clk_i clk_q] [d_clk d_sampled d_r
 aseq [d_clk d_sampled d_rstn d_chopen d_cmpp d_cmpn d_clki d_clkq]
 + [d_arm d_selq d_chop d_cmpen d_dp0 d_dp1 d_dp2 d_dp3 d_dp4 d_dp5 d_dp6 d_dp7 d_dp8 d_dp9
 + d_dn0 d_dn1 d_dn2 d_dn3 d_dn4 d_dn5 d_dn6 d_dn7 d_dn8 d_dn9
-+ d_valid d_codeq d_codechop] sequencer
++ d_valid d_codeq d_codechop d_recharge d_share] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=100p
 adrive [d_arm d_selq d_chop d_cmpen d_dp0 d_dp1 d_dp2 d_dp3 d_dp4 d_dp5 d_dp6 d_dp7 d_dp8 d_dp9
-+ d_dn0 d_dn1 d_dn2 d_dn3 d_dn4 d_dn5 d_dn6 d_dn7 d_dn8 d_dn9]
-+ [arm sel_q chop cmp_en dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9] toanalog
++ d_dn0 d_dn1 d_dn2 d_dn3 d_dn4 d_dn5 d_dn6 d_dn7 d_dn8 d_dn9 d_recharge d_share]
++ [arm sel_q chop cmp_en dp0 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9 dn0 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9
++ recharge share] toanalog
 .model toanalog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=300p t_fall=300p
 
-xdut vdd vss rxin vcm_in vref clk clk_i clk_q arm sel_q chop cmp_en
+xdut vdd vss rxin vcm_in vref clk clk_i clk_q arm sel_q chop cmp_en recharge share
 + dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 cmp_p cmp_n sampled bulquad

@@ -7,9 +7,9 @@ if [ -z "${SIGNOFF_DIR:-}" ]; then
 fi
 
 iverilog -g2012 -Wall -s sequencer_tb -o "$SIGNOFF_DIR/sequencer_tb.vvp" \
-    rtl/sequencer.sv benches/sequencer_tb.sv
+    rtl/sequencer.sv rtl/refresh_timer.sv benches/sequencer_tb.sv
 iverilog -g2012 -Wall -s sequencer_reset_tb -o "$SIGNOFF_DIR/sequencer_reset_tb.vvp" \
-    rtl/sequencer.sv benches/sequencer_reset_tb.sv
+    rtl/sequencer.sv rtl/refresh_timer.sv benches/sequencer_reset_tb.sv
 
 cd "$SIGNOFF_DIR"
 
@@ -41,6 +41,10 @@ run sequencer_reset_tb
 
 grep -E "^(fail|unknown) at " sequencer_tb.log sequencer_reset_tb.log >&2 || true
 
-figure failures sequencer_tb
+bench_failures=$(figure failures sequencer_tb | sed 's/.* = //')
+reset_failures=$(figure reset_failures sequencer_reset_tb | sed 's/.* = //')
+echo "bench_failures = $bench_failures"
+echo "reset_failures = $reset_failures"
+echo "failures = $((bench_failures + reset_failures))"
 figure codes_checked sequencer_tb
 figure unknown_outputs sequencer_reset_tb

@@ -5,10 +5,10 @@
 // clk_i and clk_q (din[6], din[7]) reach only the record, not the sequencer.
 module sequencer_cosim (
     input  wire [0:7]  din,
-    output wire [0:26] dout
+    output wire [0:28] dout
 );
 
-    wire       arm, sel_q, chop, cmp_en;
+    wire       arm, sel_q, chop, cmp_en, recharge, share;
     wire [9:0] dp, dn, code;
     wire       code_valid, code_q, code_chop;
 
@@ -23,6 +23,8 @@ module sequencer_cosim (
         .sel_q      (sel_q),
         .chop       (chop),
         .cmp_en     (cmp_en),
+        .recharge   (recharge),
+        .share      (share),
         .dp         (dp),
         .dn         (dn),
         .code       (code),
@@ -46,6 +48,8 @@ module sequencer_cosim (
     assign dout[24] = code_valid;
     assign dout[25] = code_q;
     assign dout[26] = code_chop;
+    assign dout[27] = recharge;
+    assign dout[28] = share;
 
     // record of tagged codes, with the time of each sample and of its clock edge
     integer record;

@@ -2,14 +2,20 @@
 
 module sequencer_reset_tb;
 
+    localparam realtime CLK_HALF = 31.25;
+    localparam real STALE = -300.0;
+    localparam real FRESH = 200.0;
+
     logic clk = 1'bx;
     logic rst_n = 1'bx;
     logic sampled = 1'bx;
     logic chop_en = 1'bx;
     logic cmp_p = 1'bx;
     logic cmp_n = 1'bx;
+    logic clk_i = 1'b0;
+    logic clk_q = 1'b0;
 
-    wire       arm, sel_q, chop, cmp_en;
+    wire       arm, sel_q, chop, cmp_en, recharge, share;
     wire [9:0] dp, dn, code;
     wire       code_valid, code_q, code_chop;
 
@@ -24,6 +30,8 @@ module sequencer_reset_tb;
         .sel_q      (sel_q),
         .chop       (chop),
         .cmp_en     (cmp_en),
+        .recharge   (recharge),
+        .share      (share),
         .dp         (dp),
         .dn         (dn),
         .code       (code),
@@ -32,14 +40,23 @@ module sequencer_reset_tb;
         .code_chop  (code_chop)
     );
 
-    localparam int WIDTH = 37;
+    localparam int WIDTH = 39;
 
-    wire [WIDTH-1:0] outputs = {arm, sel_q, chop, cmp_en, dp, dn, code, code_valid, code_q, code_chop};
+    wire [WIDTH-1:0] outputs = {arm, sel_q, chop, cmp_en, recharge, share, dp, dn, code, code_valid,
+                                code_q, code_chop};
     logic [WIDTH-1:0] unknown = '0;
+    int failures = 0;
 
     function automatic string bit_name(input int index);
         if (index >= 33)
-            return index == 36 ? "arm" : index == 35 ? "sel_q" : index == 34 ? "chop" : "cmp_en";
+            case (index)
+                38: return "arm";
+                37: return "sel_q";
+                36: return "chop";
+                35: return "cmp_en";
+                34: return "recharge";
+                default: return "share";
+            endcase
         if (index >= 23)
             return $sformatf("dp[%0d]", index - 23);
         if (index >= 13)
@@ -58,17 +75,94 @@ module sequencer_reset_tb;
         end
     endtask
 
+    task automatic fail(input string what);
+        failures++;
+        $display("fail at %0.3f ns: %s", $realtime, what);
+    endtask
+
     task automatic cycle;
-        #30.25 clk = 1'b1;
+        #(CLK_HALF - 1.0) clk = 1'b1;
         #1 check();
-        #30.25 clk = 1'b0;
+        #(CLK_HALF - 1.0) clk = 1'b0;
         #1 check();
     endtask
 
-    // the sample latch, set on request and cleared while arm is low
-    always @(arm) begin
-        if (arm === 1'b0)
+    // mixer sample latch: set by the selected rising edge while arm is high, cleared while arm is
+    // low; while forced it holds what the test drives, unknown at power-up and then set
+    bit forced = 1'b1;
+    real rxin = STALE;
+    real held = 0.0;
+    realtime sample_time = -1.0;
+    int sample_count = 0;
+    wire selected = sel_q === 1'b1 ? clk_q : clk_i;
+
+    always @(posedge selected) begin
+        if (arm === 1'b1 && sampled !== 1'b1) begin
+            held = chop === 1'b1 ? -rxin : rxin;
+            sample_time = $realtime;
+            sample_count++;
+            sampled <= #0.4 1'b1;
+        end
+    end
+
+    always @(arm, sampled, forced) begin
+        if (arm === 1'b0 && sampled !== 1'b0 && !forced)
             sampled = 1'b0;
+    end
+
+    // unit-weight cdac and a comparator that decides in the high half of clk
+    function automatic real top_difference();
+        real difference;
+        difference = held;
+        for (int bank = 0; bank < 10; bank++) begin
+            if (dp[bank] === 1'b1)
+                difference -= units(bank);
+            if (dn[bank] === 1'b1)
+                difference += units(bank);
+        end
+        return difference;
+    endfunction
+
+    function automatic int units(input int bank);
+        int table_of_units [0:9] = '{1, 2, 4, 8, 16, 16, 32, 64, 128, 240};
+        return table_of_units[bank];
+    endfunction
+
+    always @(posedge clk) begin
+        if (cmp_en === 1'b1) begin
+            #5;
+            cmp_p = top_difference() > 0.0;
+            cmp_n = ~cmp_p;
+        end
+    end
+
+    // every code: from a sample taken after release, with the expected tags
+    realtime release_time = -1.0;
+    realtime first_edge = -1.0;
+    int codes_seen = 0;
+
+    always @(posedge code_valid) begin
+        #1;
+        codes_seen++;
+        if (rst_n !== 1'b1)
+            fail("code_valid in reset");
+        else if (codes_seen == 1) begin
+            if (sample_time != first_edge)
+                fail($sformatf("first code from a sample at %0.3f ns, not from the first edge at %0.3f ns",
+                               sample_time, first_edge));
+            if (code < $rtoi(FRESH + 511.5) - 1 || code > $rtoi(FRESH + 511.5) + 1)
+                fail($sformatf("first code %0d, expected %0d", code, $rtoi(FRESH + 511.5)));
+            if (code_q !== 1'b0 || code_chop !== 1'b0)
+                fail($sformatf("first code tagged q %b chop %b, expected I0", code_q, code_chop));
+        end else if (codes_seen == 2) begin
+            if (code_q !== 1'b1 || code_chop !== 1'b0)
+                fail($sformatf("second code tagged q %b chop %b, expected Q0", code_q, code_chop));
+        end
+    end
+
+    always @(posedge clk_i) begin
+        if (rst_n === 1'b1 && first_edge < 0.0)
+            first_edge = $realtime;
     end
 
     initial begin
@@ -76,23 +170,46 @@ module sequencer_reset_tb;
         #5 rst_n = 1'b0;
         #1 check();
 
-        // clocked in reset, data inputs unknown and then high
+        // clocked in reset with sampling edges, the latch first unknown and then set
         clk = 1'b0;
         repeat (4) cycle();
-        {sampled, chop_en, cmp_p, cmp_n} = 4'b1111;
+        {chop_en, cmp_p, cmp_n} = 3'b111;
+        fork
+            repeat (3) begin
+                #40 clk_i = 1'b1;
+                #60 clk_q = 1'b1;
+                #60 {clk_i, clk_q} = 2'b00;
+            end
+        join_none
         repeat (4) cycle();
+        sampled = 1'b1;
+        repeat (4) cycle();
+        forced = 1'b0;
+        repeat (2) cycle();
+        if (arm !== 1'b0)
+            fail("arm not low in reset");
 
-        // released with known inputs, through chopped conversions
-        {sampled, chop_en, cmp_p, cmp_n} = 4'b0101;
+        // release, then the first I edge 200 ns later with a new input
+        {chop_en, cmp_p, cmp_n} = 3'b101;
         #13 rst_n = 1'b1;
-        for (int n = 0; n < 72; n++) begin
-            if (n % 18 == 2 && arm === 1'b1)
-                sampled = 1'b1;
-            cmp_p = n[1] ^ n[0];
-            cmp_n = ~cmp_p;
+        release_time = $realtime;
+        fork
+            begin
+                #100 rxin = FRESH;
+                #100 clk_i = 1'b1;
+                #1200 clk_q = 1'b1;
+                #600 {clk_i, clk_q} = 2'b00;
+            end
+        join_none
+        for (int n = 0; n < 48; n++) begin
             cycle();
+            if (n == 1 && arm !== 1'b1)
+                fail("arm not high two cycles after release");
         end
 
+        if (codes_seen < 2)
+            fail($sformatf("%0d codes after release, expected two", codes_seen));
+        $display("reset_failures = %0d", failures);
         $display("unknown_outputs = %0d", $countones(unknown));
         $finish;
     end

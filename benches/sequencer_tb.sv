@@ -16,7 +16,7 @@ module sequencer_tb;
     logic clk_i = 1'b0;
     logic clk_q = 1'b0;
 
-    wire       arm, sel_q, chop, cmp_en;
+    wire       arm, sel_q, chop, cmp_en, recharge, share;
     wire [9:0] dp, dn, code;
     wire       code_valid, code_q, code_chop;
 
@@ -31,6 +31,8 @@ module sequencer_tb;
         .sel_q      (sel_q),
         .chop       (chop),
         .cmp_en     (cmp_en),
+        .recharge   (recharge),
+        .share      (share),
         .dp         (dp),
         .dn         (dn),
         .code       (code),
@@ -144,6 +146,32 @@ module sequencer_tb;
     always @(dp, dn) begin
         if ((dp & dn) != 10'd0)
             fail($sformatf("both sides of a bank switched, dp %b dn %b", dp, dn));
+    end
+
+    // boost refresh: recharge in cycles 10 and 11 and share in 14 and 15 of every 16 since arm rose,
+    // both low while arm is low
+    int armed_cycles = -1;
+    int shares_seen = 0;
+
+    always @(posedge share) shares_seen++;
+
+    always @(posedge clk) begin
+        #1;
+        if (arm !== 1'b1)
+            armed_cycles = -1;
+        else
+            armed_cycles++;
+    end
+
+    always @(negedge clk) begin
+        if (rst_n === 1'b1) begin
+            bit want_recharge, want_share;
+            want_recharge = armed_cycles >= 0 && (armed_cycles % 16 == 10 || armed_cycles % 16 == 11);
+            want_share = armed_cycles >= 0 && (armed_cycles % 16 == 14 || armed_cycles % 16 == 15);
+            if (recharge !== want_recharge || share !== want_share)
+                fail($sformatf("recharge %b share %b in cycle %0d since arm rose, expected %b %b",
+                               recharge, share, armed_cycles, want_recharge, want_share));
+        end
     end
 
     // comparator, evaluated while clk is high and held by the sr latch while it is low
@@ -362,6 +390,8 @@ module sequencer_tb;
             fail($sformatf("no sample on clk_%s edge %0d", wait_q ? "q" : "i", wait_rise));
         if (busy)
             fail("no code for the last sample");
+        if (shares_seen < 10)
+            fail($sformatf("only %0d refresh events in the whole run", shares_seen));
 
         $display("failures = %0d", failures);
         $display("codes_checked = %0d", codes_checked);

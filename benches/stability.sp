@@ -36,7 +36,7 @@ vrefs vrefsrc 0 {vref}
 rref vrefsrc vref 10
 vrx rxsrc 0 {vcm}
 rrx rxsrc rxin 100
-xmix vdd vss rxin out topp topn low low low high low chop sampled mixer
+xmix vdd vss rxin out topp topn low low high low chop low low sampled mixer
 xdac topp topn vref vss bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cdac_array
 xdrv vdd vss vref low low low low low low low low low low low low low low low low low low low low
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cdac_driver

@@ -11,21 +11,13 @@ FREQUENCY = 250e3
 # channel.sp: clk_i rises from 2 us with 1 ns edges, so it crosses vdd/2 0.5 ns later
 FIRST_EDGE = 2e-6 + 0.5e-9
 EDGE_WINDOW_NS = 10.0
-SEQUENCER = blocks.ROOT / "build" / "rtl" / "sequencer.vvp"
 
 
 def transistors(setup: blocks.Setup) -> iq.Pair:
     """Last chopped pair of a channel run."""
-    if not SEQUENCER.is_file():
-        raise blocks.SimulationError(f"{SEQUENCER}: no sequencer model (make rtl)")
-    text = blocks.assemble(blocks.BENCHES / "channel.sp", setup)
-    # ngspice lowers the case of a path in sim_args, so the model is linked into the run folder
-    if "$ROOT/build/rtl/sequencer.vvp" not in text:
+    text = blocks.link_models(blocks.assemble(blocks.BENCHES / "channel.sp", setup), setup)
+    if "./sequencer.vvp" not in text:
         raise blocks.SimulationError("benches/rig.spice: no sequencer model path to place")
-    link = setup.folder / "sequencer.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(SEQUENCER)
-    text = text.replace("$ROOT/build/rtl/sequencer.vvp", "./sequencer.vvp")
 
     codes = setup.folder / "codes.txt"
     codes.unlink(missing_ok=True)

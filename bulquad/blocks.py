@@ -115,6 +115,25 @@ def assemble(deck: Path, setup: Setup, header: Path | None = None, control: Path
     return "\n".join([title, f".include {header or setup.header}", f".include {setup.netlist}", *body]) + "\n"
 
 
+def link_models(text: str, setup: Setup) -> str:
+    """Point the deck's d_cosim models at links in the run folder.
+
+    ngspice lowers the case of a path in sim_args, so each compiled model of build/rtl is
+    linked into the run folder and named there.
+    """
+    for name in sorted(set(re.findall(r"\$ROOT/build/rtl/(\w+)\.vvp", text))):
+        model_file = ROOT / "build" / "rtl" / f"{name}.vvp"
+        if not model_file.is_file():
+            raise SimulationError(f"{model_file}: no compiled model (make rtl)")
+        link = setup.folder / f"{name}.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(model_file)
+        text = text.replace(f"$ROOT/build/rtl/{name}.vvp", f"./{name}.vvp")
+    if "$ROOT" in text:
+        raise SimulationError("a deck names $ROOT for something other than a model of build/rtl")
+    return text
+
+
 def mismatch_header(setup: Setup, seed: int) -> Path:
     """The corner's header with the kit's mismatch switched on and its own seed."""
     text = setup.header.read_text()
@@ -301,7 +320,8 @@ def ron(setup: Setup) -> np.ndarray:
 
 
 def sampler(setup: Setup) -> dict[str, np.ndarray]:
-    values = figures(run("sampler", assemble(BENCHES / "model_sampler.sp", setup), setup))
+    text = link_models(assemble(BENCHES / "model_sampler.sp", setup), setup)
+    values = figures(run("sampler", text, setup))
     steps = range(6)
     track = np.array(need(values, [f"track_{k}" for k in steps], "sampler"))
     held = np.array(need(values, [f"held_{k}" for k in steps], "sampler"))

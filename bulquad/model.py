@@ -86,7 +86,11 @@ def _ron(params: Parameters):
 
 
 def track(source, start, stop, v0, resistance, cap):
-    """Integrate dv/dt = (source(t) - v) / (R(v) C) from start to stop, element by element."""
+    """Integrate dv/dt = (source(t) - v) / (R(v) C) from start to stop, element by element.
+
+    A track longer than 200 of its largest time constants starts that far before stop, from the
+    source, since its start is then forgotten to far below one part in 1e80.
+    """
     start = np.asarray(start, dtype=float)
     stop = np.asarray(stop, dtype=float)
     v = np.array(v0, dtype=float) * np.ones_like(start)
@@ -94,8 +98,16 @@ def track(source, start, stop, v0, resistance, cap):
     if np.any(span <= 0):
         raise ValueError("track time must be positive")
 
+    ohms = resistance(np.linspace(0.0, 1.0, 41))
+    longest = 200 * np.max(ohms) * cap
+    cut = span > longest
+    if np.any(cut):
+        start = np.where(cut, stop - longest, start)
+        v = np.where(cut, source(start), v)
+        span = stop - start
+
     # RK4 at a fifth of the shortest time constant
-    tau = np.min(resistance(np.linspace(0.0, 1.0, 41))) * cap
+    tau = np.min(ohms) * cap
     steps = int(math.ceil(span.max() / (tau / 5)))
     h = span / steps
 
@@ -229,15 +241,22 @@ def above_nyquist(freq, density, spacing) -> float:
     return float(np.trapezoid(values, grid))
 
 
-def input_noise(params: Parameters, chop, rng, spacing=1.0 / SAMPLE_RATE, low=None, use_flicker=True):
+def input_noise(params: Parameters, chop, rng, spacing=1.0 / SAMPLE_RATE, low=None, use_flicker=True,
+                grid=None):
     """Differential noise added to each held sample.
 
     The unchopped part is ahead of the swap, so it changes sign with chop as the tone does;
-    the chopped part keeps its sign and cancels in the pair difference.
+    the chopped part keeps its sign and cancels in the pair difference. Flicker is drawn on a
+    uniform grid of the given spacing, and grid gives each sample's place on it (default: one
+    sample a grid point); what lies above the grid's Nyquist frequency is white, drawn for each
+    sample.
     """
     chop = np.asarray(chop, dtype=int)
     sign = 1 - 2 * chop
     count = chop.size
+    grid = np.arange(count) if grid is None else np.asarray(grid, dtype=int)
+    if grid.shape != chop.shape or np.any(np.diff(grid) <= 0) or grid[0] < 0:
+        raise ValueError("the grid needs one rising place for each sample")
     white_c = params.white_chopped_v ** 2
     white_u = params.white_unchopped_v ** 2
     chopped = np.zeros(count)
@@ -248,8 +267,9 @@ def input_noise(params: Parameters, chop, rng, spacing=1.0 / SAMPLE_RATE, low=No
         white_c += above_nyquist(freq, params.flicker_chopped, spacing)
         white_u += above_nyquist(freq, params.flicker_unchopped, spacing)
         if use_flicker:
-            chopped = flicker(freq, params.flicker_chopped, count, spacing, rng, low)
-            unchopped = flicker(freq, params.flicker_unchopped, count, spacing, rng, low)
+            places = int(grid[-1]) + 1
+            chopped = flicker(freq, params.flicker_chopped, places, spacing, rng, low)[grid]
+            unchopped = flicker(freq, params.flicker_unchopped, places, spacing, rng, low)[grid]
 
     chopped = chopped + math.sqrt(white_c) * rng.standard_normal(count)
     unchopped = unchopped + math.sqrt(white_u) * rng.standard_normal(count)
@@ -273,6 +293,19 @@ def record(codes, q, chop, edges) -> list[iq.Sample]:
 def pair_tags(pairs: int):
     tags = np.array(PAIR_TAGS * pairs)
     return tags[:, 0], tags[:, 1]
+
+
+def pair_edges(frequency: float, pairs: int, first_edge: float = 2e-6):
+    """Tags and sampling edges of chopped pairs of a tone, and each edge's place on a quarter-period grid.
+
+    I0 is at t, Q0 at t + T/4, I1 at t + T and Q1 at t + 5T/4, and pairs follow each other every 2T.
+    """
+    if not frequency > 0:
+        raise ValueError(f"tone frequency {frequency} is not positive")
+    q, chop = pair_tags(pairs)
+    index = np.arange(4 * pairs)
+    grid = (index // 2) * 4 + q
+    return q, chop, first_edge + grid / (4 * frequency), grid
 
 
 def demodulate(samples: list[iq.Sample], a: float | None = None) -> np.ndarray:
@@ -343,24 +376,37 @@ def sndr(params: Parameters, seed=1, count=4096, signal_bin=2003, level_dbfs=-1.
 
 # dynamic range of the averaged I part
 
+# tones at which the dynamic range is taken; the row's figure is the worst of them
+DR_TONES = (250e3, 1e3, 10.0, 10e-3)
+
+
 @dataclass
 class DynamicRange:
     dr_db: float
     i_rms_v: float
     i_mean_v: float
     trials: int
+    frequency: float
 
 
-def dynamic_range(params: Parameters, seed=2, pairs=4096, trials=200, use_flicker=True,
-                  a: float | None = None) -> DynamicRange:
-    """Full scale over the rms of the I part averaged over chopped pairs, rxin held at vcm.
+def averaged_i(codes, a: float) -> float:
+    """I part averaged over the chopped pairs of codes in I0 Q0 I1 Q1 order, in volts."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.size == 0 or codes.size % 4:
+        raise ValueError("codes do not make whole chopped pairs")
+    return float(np.mean(codes[0::4] - codes[2::4]) / 2 * iq.LSB * a)
 
-    Conversions are 1 us apart, as in the continuous chopped mode. The input is constant,
-    so the held levels of one pair serve for every pair.
+
+def dynamic_range(params: Parameters, frequency: float, seed=2, pairs=4096, trials=200,
+                  use_flicker=True, a: float | None = None) -> DynamicRange:
+    """Full scale over the rms of the I part averaged over chopped pairs of a tone, rxin held at vcm.
+
+    The samples are taken at the tone's own edge times, and the flicker reaches down to the
+    lowest bin of the record, 1/(8192 T). The input is constant, so the held levels of one pair
+    serve for every pair.
     """
     a = iq.resolve_transfer_gain(a)
-    q, chop = pair_tags(pairs)
-    edges = 2e-6 + np.arange(4 * pairs) / SAMPLE_RATE
+    q, chop, edges, grid = pair_edges(frequency, pairs)
     vp, vn = sample(params, lambda t: np.full_like(t, params.vcm), edges[:4], chop[:4])
     vp = np.tile(vp, pairs)
     vn = np.tile(vn, pairs)
@@ -368,30 +414,38 @@ def dynamic_range(params: Parameters, seed=2, pairs=4096, trials=200, use_flicke
     averages = []
     for trial in range(trials):
         rng = np.random.default_rng([seed, trial])
-        noise = input_noise(params, chop, rng, use_flicker=use_flicker)
+        noise = input_noise(params, chop, rng, spacing=0.25 / frequency, use_flicker=use_flicker,
+                            grid=grid)
         codes = convert(params, vp + noise / 2, vn - noise / 2, rng)
-        parts = demodulate(record(codes, q, chop, edges), a)
-        averages.append(parts[:, 0].mean())
+        averages.append(averaged_i(codes, a))
 
     averages = np.array(averages)
     rms = float(averages.std())
     if rms <= 0:
         raise ValueError("the averaged I part did not vary over the trials")
-    return DynamicRange(20 * math.log10(FULL_SCALE / rms), rms, float(averages.mean()), trials)
+    return DynamicRange(20 * math.log10(FULL_SCALE / rms), rms, float(averages.mean()), trials, frequency)
 
 
-def flicker_rms(params: Parameters, seed=2, pairs=4096, trials=200) -> float:
-    """rms of the I part averaged over chopped pairs, from flicker below Nyquist alone."""
+def dynamic_range_at_tones(params: Parameters, tones=DR_TONES, **kwargs) -> list[DynamicRange]:
+    """dynamic_range at each tone, with the same trials and seeds."""
+    if not tones:
+        raise ValueError("no tone to take the dynamic range at")
+    return [dynamic_range(params, frequency, **kwargs) for frequency in tones]
+
+
+def flicker_rms(params: Parameters, frequency: float, seed=2, pairs=4096, trials=200) -> float:
+    """rms of the I part averaged over chopped pairs of a tone, from flicker below the grid's Nyquist alone."""
     if params.flicker_freq is None:
         return 0.0
-    _, chop = pair_tags(pairs)
+    _, chop, _, grid = pair_edges(frequency, pairs)
     sign = 1 - 2 * chop
-    spacing = 1.0 / SAMPLE_RATE
+    spacing = 0.25 / frequency
+    places = int(grid[-1]) + 1
     averages = []
     for trial in range(trials):
         rng = np.random.default_rng([seed, trial])
-        chopped = flicker(params.flicker_freq, params.flicker_chopped, chop.size, spacing, rng)
-        unchopped = flicker(params.flicker_freq, params.flicker_unchopped, chop.size, spacing, rng)
+        chopped = flicker(params.flicker_freq, params.flicker_chopped, places, spacing, rng)[grid]
+        unchopped = flicker(params.flicker_freq, params.flicker_unchopped, places, spacing, rng)[grid]
         noise = chopped + sign * unchopped
         averages.append(np.mean(noise[0::4] - noise[2::4]) / 2)
     return float(np.std(averages))
@@ -406,10 +460,7 @@ def chopped_tone(params: Parameters, amplitude=0.4, phase_deg=30.0, frequency=25
     The I edges are at first_edge + k/frequency, where the tone has the given phase, and the
     Q edges a quarter period later. Without rng the run is noiseless, as a transient is.
     """
-    period = 1.0 / frequency
-    q, chop = pair_tags(pairs)
-    index = np.arange(4 * pairs)
-    edges = first_edge + (index // 2) * period + q * period / 4
+    q, chop, edges, _ = pair_edges(frequency, pairs, first_edge)
     phase = math.radians(phase_deg)
 
     def tone(t):

@@ -4,7 +4,7 @@ SKY130HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME = sequencer
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLOW_SOURCE)/../rtl/sequencer.sv
+export VERILOG_FILES = $(FLOW_SOURCE)/../rtl/sequencer.sv $(FLOW_SOURCE)/../rtl/refresh_timer.sv
 export SDC_FILE = $(FLOW_SOURCE)/constraint.sdc
 
 # ss at 1.28 V and -40 C is the slowest view in the kit. No ss view reaches

@@ -8,7 +8,8 @@ import re
 import sys
 
 PORTS = (
-    ["vdd", "vss", "clk", "rst_n", "sampled", "chop_en", "cmp_p", "cmp_n", "arm", "sel_q", "chop", "cmp_en"]
+    ["vdd", "vss", "clk", "rst_n", "sampled", "chop_en", "cmp_p", "cmp_n", "arm", "sel_q", "chop", "cmp_en",
+       "recharge", "share"]
     + [f"dp{bit}" for bit in range(10)]
     + [f"dn{bit}" for bit in range(10)]
     + [f"code{bit}" for bit in range(10)]

@@ -11,6 +11,8 @@ module sequencer (
     output reg        sel_q,
     output reg        chop,
     output reg        cmp_en,
+    output wire       recharge,
+    output wire       share,
     output wire [9:0] dp,
     output wire [9:0] dn,
     output reg  [9:0] code,
@@ -36,11 +38,23 @@ module sequencer (
     // the latch is cleared while arm is low, so a high level after arming is a new sample
     assign start = arm & sync_sampled[1];
 
+    // arm falls as a sample starts a conversion and rises after it, or on the first cycle after reset
+    logic arm_next;
+
+    always_comb begin
+        if (start)
+            arm_next = 1'b0;
+        else if (step == LAST_STEP || step == 4'd0)
+            arm_next = 1'b1;
+        else
+            arm_next = arm;
+    end
+
     // control, rising edge
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             sync_sampled <= 2'b00;
-            arm        <= 1'b1;
+            arm        <= 1'b0;
             sel_q      <= 1'b0;
             chop       <= 1'b0;
             chopped    <= 1'b0;
@@ -53,6 +67,7 @@ module sequencer (
             code_chop  <= 1'b0;
         end else begin
             sync_sampled <= {sync_sampled[0], sampled};
+            arm        <= arm_next;
             code_valid <= 1'b0;
 
             // chop_en is taken only while waiting for an I0 edge, so a pair never mixes modes
@@ -60,12 +75,10 @@ module sequencer (
                 chopped <= chop_en;
 
             if (start) begin
-                arm      <= 1'b0;
                 step     <= 4'd1;
                 tag_q    <= sel_q;
                 tag_chop <= chop;
             end else if (step == LAST_STEP) begin
-                arm        <= 1'b1;
                 step       <= 4'd0;
                 code       <= {weight_sum, last_bit};
                 code_valid <= 1'b1;
@@ -85,6 +98,15 @@ module sequencer (
             end
         end
     end
+
+    // boost refresh of the mixer, counted while arm is high
+    refresh_timer refresh (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .run      (arm_next),
+        .recharge (recharge),
+        .share    (share)
+    );
 
     // decisions and dac lines, falling edge
     always_ff @(negedge clk or negedge rst_n) begin

@@ -198,21 +198,21 @@ def test_above_nyquist():
 
 
 def test_chop_cancels_chopped_flicker_only():
-    # flicker below 1 kHz only, which the 2 us between the two halves of a pair cancels
+    # flicker below 1 kHz only, which the 4 us between the two halves of a 250 kHz pair cancels
     freq = np.logspace(1, 10, 300)
     density = 1e-7 / freq / (1 + (freq / 1e3) ** 2)
     base = ideal().replace(white_chopped_v=0.3e-3, flicker_freq=freq)
     quiet = base.replace(flicker_chopped=0 * density, flicker_unchopped=0 * density)
     chopped = base.replace(flicker_chopped=density, flicker_unchopped=0 * density)
     unchopped = base.replace(flicker_chopped=0 * density, flicker_unchopped=density)
-    kwargs = dict(pairs=1024, trials=60, a=1.0)
+    kwargs = dict(frequency=250e3, pairs=1024, trials=60, a=1.0)
     reference = model.dynamic_range(quiet, **kwargs).dr_db
     assert model.dynamic_range(chopped, **kwargs).dr_db == pytest.approx(reference, abs=2.0)
     assert model.dynamic_range(unchopped, **kwargs).dr_db < reference - 8
 
 
 def test_doubling_white_noise_costs_6_db():
-    kwargs = dict(pairs=4096, trials=60, a=1.0)
+    kwargs = dict(frequency=250e3, pairs=4096, trials=60, a=1.0)
     once = model.dynamic_range(ideal().replace(white_chopped_v=2e-3), **kwargs)
     twice = model.dynamic_range(ideal().replace(white_chopped_v=4e-3), **kwargs)
     quantisation = LSB ** 2 / 12
@@ -225,20 +225,97 @@ def test_doubling_white_noise_costs_6_db():
 
 
 def test_unchopped_white_noise_counts_like_chopped():
-    kwargs = dict(pairs=1024, trials=60, a=1.0)
+    kwargs = dict(frequency=250e3, pairs=1024, trials=60, a=1.0)
     chopped = model.dynamic_range(ideal().replace(white_chopped_v=2e-3), **kwargs)
     unchopped = model.dynamic_range(ideal().replace(white_unchopped_v=2e-3), **kwargs)
     assert chopped.dr_db == pytest.approx(unchopped.dr_db, abs=1.5)
 
 
+@pytest.mark.parametrize("frequency", [250e3, 10.0])
+def test_pair_edges_follow_the_tone(frequency):
+    period = 1 / frequency
+    q, chop, edges, grid = model.pair_edges(frequency, pairs=3, first_edge=2e-6)
+    assert list(q) == [0, 1, 0, 1] * 3
+    assert list(chop) == [0, 0, 1, 1] * 3
+    offsets = np.array([0, 0.25, 1, 1.25, 2, 2.25, 3, 3.25, 4, 4.25, 5, 5.25]) * period
+    assert edges - 2e-6 == pytest.approx(offsets, rel=1e-12, abs=1e-15)
+    assert list(grid) == [0, 1, 4, 5, 8, 9, 12, 13, 16, 17, 20, 21]
+    with pytest.raises(ValueError):
+        model.pair_edges(0.0, pairs=1)
+
+
+@pytest.mark.parametrize("frequency", [250e3, 10.0])
+def test_known_tone_at_its_own_edges(frequency):
+    # a tracking switch of 200 ohm, so the 10 Hz track of up to 75 ms is integrated too
+    params = model.Parameters(ron_levels=np.array([0.0, 1.0]), ron_ohm=np.array([200.0, 200.0]))
+    _, tone = model.chopped_tone(params, amplitude=0.4, phase_deg=30.0, frequency=frequency, a=1.0)
+    tolerance_mv = 0.5 * LSB * 1e3
+    # at 250 kHz the 300 ohm, 5 pF track lags by 2 pi f tau = 0.14 deg
+    lag = math.radians(360 * frequency * 300 * 5e-12)
+    assert tone.i_mv == pytest.approx(400 * math.sin(math.radians(30) - lag), abs=tolerance_mv)
+    assert tone.q_mv == pytest.approx(400 * math.cos(math.radians(30) - lag), abs=tolerance_mv)
+
+
+def test_long_track_starts_from_the_source():
+    ohms = lambda volts: np.full_like(np.asarray(volts, dtype=float), 300.0)
+    source = lambda t: 0.5 + 0.1 * np.sin(2 * np.pi * 10.0 * t)
+    # 10 ms of tracking against 1.5 ns of time constant: the start is forgotten
+    held = model.track(source, np.array([0.0, 0.0]), np.array([0.01, 0.01]), np.array([0.0, 1.0]), ohms, 5e-12)
+    # a first-order lag of one time constant, which is 7.6 nV here
+    assert held == pytest.approx(source(0.01 - 1.5e-9), abs=1e-9)
+    assert abs(held[0] - source(0.01)) > 5e-9
+
+
+def test_averaged_i_of_known_codes():
+    codes = [612, 900, 412, 100] * 3
+    assert model.averaged_i(codes, 1.0) == pytest.approx(100 * LSB)
+    assert model.averaged_i([612, 900, 412, 100, 600, 900, 400, 100], 0.5) == pytest.approx(0.5 * 100 * LSB)
+    with pytest.raises(ValueError):
+        model.averaged_i(codes[:6], 1.0)
+
+
+def test_white_noise_alone_does_not_depend_on_the_tone():
+    params = ideal().replace(white_chopped_v=0.3e-3, white_unchopped_v=0.2e-3)
+    figures = [tone.dr_db for tone in model.dynamic_range_at_tones(params, pairs=1024, trials=30, a=1.0)]
+    assert max(figures) - min(figures) < 0.01
+    assert [tone.frequency for tone in model.dynamic_range_at_tones(params, pairs=64, trials=2, a=1.0)] \
+        == list(model.DR_TONES)
+
+
+def test_chopped_flicker_above_the_pair_rate_is_not_cancelled():
+    # flicker after the swap, below 1 kHz: at 250 kHz the halves of a pair are 4 us apart and cancel
+    # it, at 10 mHz they are 100 s apart and what lies above the 0.02 Hz grid's Nyquist stays
+    freq = np.logspace(-3, 10, 400)
+    density = 1e-7 / freq / (1 + (freq / 1e3) ** 2)
+    params = ideal().replace(white_chopped_v=0.3e-3, flicker_freq=freq, flicker_chopped=density,
+                             flicker_unchopped=0 * density)
+    fast, slow = model.dynamic_range_at_tones(params, tones=(250e3, 10e-3), pairs=1024, trials=40, a=1.0)
+    assert fast.dr_db > slow.dr_db + 6
+
+    # 1e-7 ln(1 kHz / 0.02 Hz) of flicker becomes white, and each pair keeps half of its power
+    folded = model.dynamic_range(params, 10e-3, pairs=1024, trials=40, a=1.0, use_flicker=False)
+    kept = math.sqrt(1e-7 * math.log(1e3 / 0.02) + 0.3e-3 ** 2 + LSB ** 2 / 12)
+    assert folded.i_rms_v == pytest.approx(kept / math.sqrt(2) / 32, rel=0.2)
+
+    # below the grid's Nyquist the pair halves, 100 s apart, still keep the flicker near 10 mHz
+    below = model.flicker_rms(params, 10e-3, pairs=1024, trials=40)
+    assert below > 0.2 * folded.i_rms_v
+    assert slow.i_rms_v ** 2 == pytest.approx(folded.i_rms_v ** 2 + below ** 2, rel=0.3)
+
+
+def test_dynamic_range_at_no_tone_fails():
+    with pytest.raises(ValueError):
+        model.dynamic_range_at_tones(ideal().replace(white_chopped_v=0.3e-3), tones=())
+
+
 def test_dynamic_range_refuses_no_variation():
     with pytest.raises(ValueError):
-        model.dynamic_range(ideal().replace(vcm=0.5 + 0.3 * LSB), pairs=64, trials=4, a=1.0)
+        model.dynamic_range(ideal().replace(vcm=0.5 + 0.3 * LSB), 250e3, pairs=64, trials=4, a=1.0)
 
 
 def test_design_review_arithmetic():
     # 0.592 mV per conversion with quantisation gives 96.8 dB before flicker
-    result = model.dynamic_range(ideal().replace(white_chopped_v=0.592e-3), trials=200, a=1.0)
+    result = model.dynamic_range(ideal().replace(white_chopped_v=0.592e-3), 250e3, trials=200, a=1.0)
     # the rms over 200 trials is known to about 5 %, so 0.4 dB
     assert result.dr_db == pytest.approx(96.8, abs=1.5)
 
@@ -385,8 +462,8 @@ def test_flicker_rms_follows_the_chop():
     density = 1e-7 / freq / (1 + (freq / 1e3) ** 2)
     base = ideal().replace(flicker_freq=freq)
     chopped = model.flicker_rms(base.replace(flicker_chopped=density, flicker_unchopped=0 * density),
-                                pairs=1024, trials=40)
+                                250e3, pairs=1024, trials=40)
     unchopped = model.flicker_rms(base.replace(flicker_chopped=0 * density, flicker_unchopped=density),
-                                  pairs=1024, trials=40)
+                                  250e3, pairs=1024, trials=40)
     assert unchopped > 20 * chopped
-    assert model.flicker_rms(ideal()) == 0.0
+    assert model.flicker_rms(ideal(), 250e3) == 0.0
