@@ -58,22 +58,7 @@ set t_long = "$&t_long"
 set t_short = "$&t_short"
 set t_gate = "$&t_gate"
 * Only the last 3 us are stored. They hold three refresh cycles, both sampling edges and the short track.
-save
-+ v(vdd) v(vss) v(rxin) v(vcmb) v(topp) v(topn) v(clk_i) v(clk_q)
-+ v(arm) v(sel_q) v(chop) v(recharge) v(share) v(sampled) v(xmix.b_cn) v(xmix.b_cp)
-+ v(xmix.b_rn) v(xmix.b_rp) v(xmix.bs_cn) v(xmix.bs_cp) v(xmix.bs_rn) v(xmix.bs_rp) v(xmix.chopb) v(xmix.g_cn)
-+ v(xmix.g_cp) v(xmix.g_rn) v(xmix.g_rp) v(xmix.gs_cn) v(xmix.gs_cp) v(xmix.gs_rn) v(xmix.gs_rp) v(xmix.kick0)
-+ v(xmix.kick1) v(xmix.latch) v(xmix.latch_b) v(xmix.master) v(xmix.master_b) v(xmix.on0) v(xmix.on0b) v(xmix.on0bd)
-+ v(xmix.on0d) v(xmix.on0x) v(xmix.on1) v(xmix.on1b) v(xmix.on1bd) v(xmix.on1d) v(xmix.on1x) v(xmix.pick_i)
-+ v(xmix.pick_q) v(xmix.pulse) v(xmix.pulse_b) v(xmix.recharge_b) v(xmix.recharge_t) v(xmix.run0) v(xmix.run0b) v(xmix.run0bd)
-+ v(xmix.run0d) v(xmix.run1) v(xmix.run1b) v(xmix.run1bd) v(xmix.run1d) v(xmix.sample_clk) v(xmix.sample_clkb) v(xmix.sel_qb)
-+ v(xmix.share_b) v(xmix.share_d1) v(xmix.share_d2) v(xmix.share_d3) v(xmix.share_t) v(xmix.t_cn) v(xmix.t_cp) v(xmix.t_rn)
-+ v(xmix.t_rp) v(xmix.trackb) v(xmix.trackc) v(xmix.ts_cn) v(xmix.ts_cp) v(xmix.ts_rn) v(xmix.ts_rp) v(xmix.wslv)
-+ v(xmix.x_cn) v(xmix.x_cp) v(xmix.x_rn) v(xmix.x_rp) v(xmix.xkick0) v(xmix.xkick1) v(xmix.xmst) v(xmix.xon0)
-+ v(xmix.xon1) v(xmix.xpick) v(xmix.xpls) v(xmix.xrch) v(xmix.xrset0) v(xmix.xrset1) v(xmix.xrun0) v(xmix.xrun1)
-+ v(xmix.xs_cn) v(xmix.xs_cp) v(xmix.xs_rn) v(xmix.xs_rp) v(xmix.xseli) v(xmix.xselq) v(xmix.xshr) v(xmix.xslv)
-+ v(xmix.xtrk) v(xmix.y_cn) v(xmix.y_cp) v(xmix.y_rn) v(xmix.y_rp) v(xmix.ymst) v(xmix.yslv) v(xmix.z_cn)
-+ v(xmix.z_cp) v(xmix.z_rn) v(xmix.z_rp) v(xmix.zs_cn) v(xmix.zs_cp) v(xmix.zs_rn) v(xmix.zs_rp)
+.include mixer_probe.control
 tran 2n $t_stop $t_keep 20n
 let long_p = -1
 let long_n = -1
@@ -108,20 +93,5 @@ print long_lsb short_lsb
 print hold_error_lsb vgs_rp_end_v vgs_cn_end_v
 set wr_vecnames
 set wr_singlescale
-wrdata stress.txt
-+ v(vdd) v(vss) v(rxin) v(vcmb) v(topp) v(topn) v(clk_i) v(clk_q)
-+ v(arm) v(sel_q) v(chop) v(recharge) v(share) v(sampled) v(xmix.b_cn) v(xmix.b_cp)
-+ v(xmix.b_rn) v(xmix.b_rp) v(xmix.bs_cn) v(xmix.bs_cp) v(xmix.bs_rn) v(xmix.bs_rp) v(xmix.chopb) v(xmix.g_cn)
-+ v(xmix.g_cp) v(xmix.g_rn) v(xmix.g_rp) v(xmix.gs_cn) v(xmix.gs_cp) v(xmix.gs_rn) v(xmix.gs_rp) v(xmix.kick0)
-+ v(xmix.kick1) v(xmix.latch) v(xmix.latch_b) v(xmix.master) v(xmix.master_b) v(xmix.on0) v(xmix.on0b) v(xmix.on0bd)
-+ v(xmix.on0d) v(xmix.on0x) v(xmix.on1) v(xmix.on1b) v(xmix.on1bd) v(xmix.on1d) v(xmix.on1x) v(xmix.pick_i)
-+ v(xmix.pick_q) v(xmix.pulse) v(xmix.pulse_b) v(xmix.recharge_b) v(xmix.recharge_t) v(xmix.run0) v(xmix.run0b) v(xmix.run0bd)
-+ v(xmix.run0d) v(xmix.run1) v(xmix.run1b) v(xmix.run1bd) v(xmix.run1d) v(xmix.sample_clk) v(xmix.sample_clkb) v(xmix.sel_qb)
-+ v(xmix.share_b) v(xmix.share_d1) v(xmix.share_d2) v(xmix.share_d3) v(xmix.share_t) v(xmix.t_cn) v(xmix.t_cp) v(xmix.t_rn)
-+ v(xmix.t_rp) v(xmix.trackb) v(xmix.trackc) v(xmix.ts_cn) v(xmix.ts_cp) v(xmix.ts_rn) v(xmix.ts_rp) v(xmix.wslv)
-+ v(xmix.x_cn) v(xmix.x_cp) v(xmix.x_rn) v(xmix.x_rp) v(xmix.xkick0) v(xmix.xkick1) v(xmix.xmst) v(xmix.xon0)
-+ v(xmix.xon1) v(xmix.xpick) v(xmix.xpls) v(xmix.xrch) v(xmix.xrset0) v(xmix.xrset1) v(xmix.xrun0) v(xmix.xrun1)
-+ v(xmix.xs_cn) v(xmix.xs_cp) v(xmix.xs_rn) v(xmix.xs_rp) v(xmix.xseli) v(xmix.xselq) v(xmix.xshr) v(xmix.xslv)
-+ v(xmix.xtrk) v(xmix.y_cn) v(xmix.y_cp) v(xmix.y_rn) v(xmix.y_rp) v(xmix.ymst) v(xmix.yslv) v(xmix.z_cn)
-+ v(xmix.z_cp) v(xmix.z_rn) v(xmix.z_rp) v(xmix.zs_cn) v(xmix.zs_cp) v(xmix.zs_rn) v(xmix.zs_rp)
+wrdata stress.txt $probe
 .endc

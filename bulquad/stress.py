@@ -35,6 +35,23 @@ def read_devices(netlist: Path, subckt: str):
     return ports, devices
 
 
+def probe(netlist: Path, subckt: str = "mixer", instance: str = "xmix") -> str:
+    """Control lines that save every node of the subcircuit and name them $probe for wrdata."""
+    ports, devices = read_devices(netlist, subckt)
+    nodes = set()
+    for line in netlist.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and any("fet" in f or "cap_mim" in f for f in fields):
+            terminals = 5 if any("fet" in f for f in fields) else 3
+            nodes.update(fields[1:terminals])
+    inner = sorted(node for node in nodes if node not in ports)
+    vectors = [f"v({node})" for node in ports] + [f"v({instance}.{node})" for node in inner]
+    rows = [" ".join(vectors[start:start + 8]) for start in range(0, len(vectors), 8)]
+    text = [f"* written by python3 -m bulquad.stress --probe {netlist} from its subcircuit {subckt}",
+            "save", *(f"+ {row}" for row in rows), "set probe = (", *(f"+ {row}" for row in rows), "+ )"]
+    return "\n".join(text) + "\n"
+
+
 def read_waves(data: Path):
     """Read an ngspice wrdata file written with wr_vecnames and wr_singlescale."""
     with data.open() as handle:
@@ -73,11 +90,23 @@ def largest(waves, instance, ports, devices):
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m bulquad.stress", description=__doc__)
-    parser.add_argument("data", type=Path, help="wrdata file with one time column and named node voltages")
-    parser.add_argument("netlist", type=Path)
+    parser.add_argument("data", type=Path, nargs="?",
+                        help="wrdata file with one time column and named node voltages")
+    parser.add_argument("netlist", type=Path, nargs="?")
+    parser.add_argument("--probe", type=Path, metavar="NETLIST",
+                        help="print the control lines that save every node of the subcircuit, and stop")
     parser.add_argument("--subckt", default="mixer")
     parser.add_argument("--instance", default="xmix", help="instance name of the subcircuit in the deck")
     args = parser.parse_args(argv)
+    if args.probe is not None:
+        try:
+            print(probe(args.probe, args.subckt, args.instance), end="")
+        except (OSError, ValueError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if args.data is None or args.netlist is None:
+        parser.error("give the wrdata file and the netlist")
     try:
         ports, devices = read_devices(args.netlist, args.subckt)
         waves = read_waves(args.data)
