@@ -45,13 +45,14 @@ csampled sampled vss 5f
 .include refresh.spice
 
 .control
-* the track length comes from the deck as the voltage of vtedge
-op
-let t_stop = v(tedge) + 1300n
-let t_keep = v(tedge) - 1700n
-let t_long = v(tedge) + 100n
-let t_short = v(tedge) + 1100n
-let t_gate = v(tedge) - 25n
+* the track length comes from the deck as the value of vtedge; no operating point is run first,
+* because d_cosim's simulation cannot start a second time
+let t_edge = @vtedge[dc]
+let t_stop = t_edge + 1300n
+let t_keep = t_edge - 1700n
+let t_long = t_edge + 100n
+let t_short = t_edge + 1100n
+let t_gate = t_edge - 25n
 set t_stop = "$&t_stop"
 set t_keep = "$&t_keep"
 set t_long = "$&t_long"
