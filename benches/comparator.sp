@@ -1,5 +1,8 @@
 Comparator: preamp and StrongARM latch over the input common mode, offset by bisection
 
+* the other benches run on KLU, which has no .noise analysis
+.option sparse
+
 * supplies and bias from the reference, so the tail follows the corner
 Vsupply vdd 0 {vdd}
 Vpre vdd vdd_pre 0

@@ -29,7 +29,7 @@ xdut vdd vss rxin vcm_in vref low clk_i low arm low low low low low
 
 .control
 save v(xdut.topp) v(xdut.topn) v(vref)
-tran 1n 3u
+tran 1n 3u 0 10n
 meas tran p0 find v(xdut.topp) at=1.45u
 meas tran n0 find v(xdut.topn) at=1.45u
 meas tran p1 find v(xdut.topp) at=2.45u

@@ -31,7 +31,7 @@ xdut vdd vss rxin vcmb topp topn clk_i clk_q arm sel_q chop recharge share sampl
 
 .control
 save i(vamm) v(rxin) v(topp)
-tran 2n 10u
+tran 2n 10u 0 20n
 let k = 0
 let ron_max = 0
 let ron_min = 1e9

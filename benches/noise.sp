@@ -1,6 +1,9 @@
 noise: buffer and sampler while tracking, preamplifier with its latch, per conversion
 .include ../spice/bulquad.spice
 
+* the other benches run on KLU, which has no .noise analysis
+.option sparse
+
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vrefs vrefsrc 0 {vref}

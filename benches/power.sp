@@ -1,5 +1,5 @@
 power: stand-alone mode at 1 MS/s with a -1 dBFS tone, sequencer at transistor level
-.param t_period=1u t_first=1.5u t_quarter=0.25u t_high=0.499u chopped=0
+.param t_period=1u t_first=0.5u t_quarter=0.25u t_high=0.499u chopped=0 t_release=0.1u
 .include rig_gates.spice
 
 vrx rxsrc 0 sin({vcm} 0.445 240.234375k)
@@ -9,19 +9,19 @@ save i(vsup) i(vrefs) i(vcms) i(vlogic) v(vdd) v(vrefsrc) v(vcmsrc)
 save v(arm) v(code_valid) v(dp0) v(dn0)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 
-* Two conversions are measured (2.5 to 4.5 us), because the sequencer's cells at transistor level
-* make every microsecond of this run cost about ten CPU minutes.
-tran 1n 4.5u
+* Two conversions are measured (1.5 to 3.5 us), after a first one that settles the start-up,
+* because the sequencer's cells at transistor level make every microsecond of this run costly.
+tran 1n 3.5u 0 10n
 
 * supplies
 let supply_w = -v(vdd) * i(vsup)
 let reference_w = -v(vrefsrc) * i(vrefs)
 let common_mode_w = -v(vcmsrc) * i(vcms)
 let logic_w = v(vdd) * i(vlogic)
-meas tran pvdd avg supply_w from=2.5u to=4.5u
-meas tran pvref avg reference_w from=2.5u to=4.5u
-meas tran pvcm avg common_mode_w from=2.5u to=4.5u
-meas tran plogic avg logic_w from=2.5u to=4.5u
+meas tran pvdd avg supply_w from=1.5u to=3.5u
+meas tran pvref avg reference_w from=1.5u to=3.5u
+meas tran pvcm avg common_mode_w from=1.5u to=3.5u
+meas tran plogic avg logic_w from=1.5u to=3.5u
 let power_mw = (pvdd + pvref + pvcm) * 1000
 let sequencer_mw = plogic * 1000
 let analog_mw = power_mw - sequencer_mw
@@ -30,7 +30,7 @@ let analog_mw = power_mw - sequencer_mw
 let half = v(vdd)[0] / 2
 let points = length(time)
 let later = time[1, points - 1]
-let inside = (later ge 2.5u) * (later le 4.5u)
+let inside = (later ge 1.5u) * (later le 3.5u)
 let arm_high = v(arm) gt half
 let valid_high = v(code_valid) gt half
 let lsb_high = ((v(dp0) gt half) + (v(dn0) gt half)) gt 0.5

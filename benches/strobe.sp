@@ -1,5 +1,5 @@
 strobe: channel tone with 20 ns strobes on clk_i and clk_q
-.param t_period=4u t_first=2u t_quarter=1u t_high=19n chopped=1
+.param t_period=4u t_first=2u t_quarter=1u t_high=19n chopped=1 t_release=0.5u
 .include rig.spice
 
 * the phase is 30 degrees at every rising edge of clk_i (2 us + k * 4 us)
@@ -7,6 +7,6 @@ vrx rxsrc 0 sin({vcm} 0.4 250k 0 0 -150)
 
 .control
 save v(xdut.vcmb)
-tran 1n 15.95u
+tran 1n 15.95u 0 10n
 .endc
 .end

@@ -8,14 +8,14 @@ from . import blocks, iq, model
 AMPLITUDE = 0.4
 PHASE_DEG = 30.0
 FREQUENCY = 250e3
-# channel.sp: clk_i rises from 2 us with 1 ns edges, so it crosses vdd/2 0.5 ns later
-FIRST_EDGE = 2e-6 + 0.5e-9
+# agreement.sp: clk_i rises from 0.5 us with 1 ns edges, so it crosses vdd/2 0.5 ns later
+FIRST_EDGE = 0.5e-6 + 0.5e-9
 EDGE_WINDOW_NS = 10.0
 
 
 def transistors(setup: blocks.Setup) -> iq.Pair:
-    """Last chopped pair of a channel run."""
-    text = blocks.link_models(blocks.assemble(blocks.BENCHES / "channel.sp", setup), setup)
+    """The one chopped pair of a run of the channel tone."""
+    text = blocks.assemble(blocks.BENCHES / "agreement.sp", setup)
     if "./sequencer.vvp" not in text:
         raise blocks.SimulationError("benches/rig.spice: no sequencer model path to place")
 
@@ -34,7 +34,7 @@ def main(argv=None) -> int:
         setup = blocks.Setup.from_environment()
         measured = blocks.measure(setup, noisy=False)
         samples, predicted = model.chopped_tone(measured.parameters, AMPLITUDE, PHASE_DEG,
-                                                FREQUENCY, pairs=2, first_edge=FIRST_EDGE)
+                                                FREQUENCY, pairs=1, first_edge=FIRST_EDGE)
         pair = transistors(setup)
         measured_tone = iq.recover(pair)
         modelled = iq.find_pairs(samples, "model record")[-1]

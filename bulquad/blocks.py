@@ -112,7 +112,8 @@ def assemble(deck: Path, setup: Setup, header: Path | None = None, control: Path
         if cut is None:
             raise SimulationError(f"{deck}: no .control section to replace")
         body = body[:cut] + control.read_text().splitlines()
-    return "\n".join([title, f".include {header or setup.header}", f".include {setup.netlist}", *body]) + "\n"
+    text = "\n".join([title, f".include {header or setup.header}", f".include {setup.netlist}", *body]) + "\n"
+    return link_models(text, setup)
 
 
 def link_models(text: str, setup: Setup) -> str:
@@ -320,8 +321,7 @@ def ron(setup: Setup) -> np.ndarray:
 
 
 def sampler(setup: Setup) -> dict[str, np.ndarray]:
-    text = link_models(assemble(BENCHES / "model_sampler.sp", setup), setup)
-    values = figures(run("sampler", text, setup))
+    values = figures(run("sampler", assemble(BENCHES / "model_sampler.sp", setup), setup))
     steps = range(6)
     track = np.array(need(values, [f"track_{k}" for k in steps], "sampler"))
     held = np.array(need(values, [f"held_{k}" for k in steps], "sampler"))
@@ -340,9 +340,9 @@ def sampler(setup: Setup) -> dict[str, np.ndarray]:
 
 def noise(setup: Setup, preamp_cm: float) -> dict:
     """Top-plate noise of buffer and sampler, and the preamplifier's at preamp_cm."""
-    if re.search(r"(?i)\bklu\b", setup.header.read_text()):
-        raise SimulationError("the header selects KLU, which breaks .noise")
     text = assemble(BENCHES / "noise.sp", setup, control=BENCHES / "model_noise.control")
+    if not re.search(r"(?im)^\.option\s+sparse\b", text):
+        raise SimulationError("benches/noise.sp does not select the sparse solver, and KLU has no .noise")
     text = text.replace(".control\n", f".control\nset worst_cm = {preamp_cm:g}\n", 1)
     values = figures(run("noise", text, setup))
     gain, cm = need(values, ["preamp_gain", "preamp_cm"], "noise")

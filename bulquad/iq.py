@@ -189,6 +189,26 @@ def check_sample_times(samples: list[Sample], window_ns: float, source: str = "r
     return worst
 
 
+def check_release(samples: list[Sample], release_ns: float, source: str = "record") -> float:
+    """Check that a record after reset starts with I0 and holds no sample from an edge in reset.
+
+    Returns the edge time of the first sample in ns.
+    """
+    if not samples:
+        raise ValueError(f"{source}: no samples after reset")
+    first = samples[0]
+    if (first.q, first.chop) != PAIR_TAGS[0]:
+        raise ValueError(f"{source}: line {first.line}: the first code after reset is tagged"
+                         f" q={first.q} chop={first.chop}, not I0")
+    for sample in samples:
+        if sample.edge_ns is None:
+            raise ValueError(f"{source}: line {sample.line}: the record has no edge times")
+        if sample.edge_ns < release_ns:
+            raise ValueError(f"{source}: line {sample.line}: sample from an edge at {sample.edge_ns} ns,"
+                             f" before the release at {release_ns} ns")
+    return first.edge_ns
+
+
 def read_record(path: str | Path) -> list[Sample]:
     path = Path(path)
     with path.open() as handle:

@@ -3,10 +3,12 @@
 from __future__ import annotations
 
 import dataclasses
+import functools
 import math
 from dataclasses import dataclass, field
 
 import numpy as np
+import scipy.fft
 from scipy.interpolate import PchipInterpolator
 
 from . import iq
@@ -173,7 +175,11 @@ def _offset(params: Parameters):
         return lambda cm: 0.0
     levels = np.asarray(params.offset_cm, dtype=float)
     spline = PchipInterpolator(levels, np.asarray(params.offset_v, dtype=float))
-    return lambda cm: spline(np.clip(cm, levels[0], levels[-1]))
+    # a table of the spline every 0.1 mV of common mode, read linearly, is many times faster
+    # than the spline itself and within nanovolts of it
+    grid = np.linspace(levels[0], levels[-1], int(round((levels[-1] - levels[0]) / 1e-4)) + 1)
+    table = spline(grid)
+    return lambda cm: np.interp(cm, grid, table)
 
 
 def convert(params: Parameters, vp, vn, rng=None):
@@ -205,6 +211,24 @@ def convert(params: Parameters, vp, vn, rng=None):
 
 # noise
 
+@functools.lru_cache(maxsize=8)
+def _flicker_scale(freq_bytes: bytes, density_bytes: bytes, count: int, spacing: float, low: float):
+    """Amplitude of each bin of the circular record, kept while the trials of one figure draw from it."""
+    freq = np.frombuffer(freq_bytes)
+    density = np.frombuffer(density_bytes)
+    length = 8 * count
+    bins = np.fft.rfftfreq(length, spacing)
+    shape = np.interp(np.log(np.maximum(bins, freq[0])), np.log(freq), np.log(np.maximum(density, 1e-300)))
+    psd = np.exp(shape) * np.where(bins < freq[0], freq[0] / np.maximum(bins, 1e-30), 1.0)
+    psd[(bins < low) | (bins >= 0.5 / spacing)] = 0.0
+
+    # each bin a random phasor of variance psd * df
+    df = 1.0 / (length * spacing)
+    scale = np.sqrt(psd * df) * length / 2
+    scale.flags.writeable = False
+    return scale
+
+
 def flicker(freq, density, count, spacing, rng, low=None):
     """Gaussian samples at a fixed spacing with the one-sided density given up to Nyquist.
 
@@ -213,20 +237,15 @@ def flicker(freq, density, count, spacing, rng, low=None):
     one eight times longer, so that content near 1/record keeps its share of the mean,
     which a circular record of its own length would drop.
     """
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    length = 8 * count
-    bins = np.fft.rfftfreq(length, spacing)
+    freq = np.ascontiguousarray(freq, dtype=float)
+    density = np.ascontiguousarray(density, dtype=float)
+    if freq.shape != density.shape:
+        raise ValueError("flicker needs one density for each frequency")
     low = 1.0 / (count * spacing) if low is None else low
-    shape = np.interp(np.log(np.maximum(bins, freq[0])), np.log(freq), np.log(np.maximum(density, 1e-300)))
-    psd = np.exp(shape) * np.where(bins < freq[0], freq[0] / np.maximum(bins, 1e-30), 1.0)
-    psd[(bins < low) | (bins >= 0.5 / spacing)] = 0.0
-
-    # each bin a random phasor of variance psd * df
-    df = 1.0 / (length * spacing)
-    scale = np.sqrt(psd * df) * length / 2
-    spectrum = scale * (rng.standard_normal(bins.size) + 1j * rng.standard_normal(bins.size))
-    return np.fft.irfft(spectrum, length)[:count]
+    scale = _flicker_scale(freq.tobytes(), density.tobytes(), int(count), float(spacing), float(low))
+    spectrum = scale * (rng.standard_normal(scale.size) + 1j * rng.standard_normal(scale.size))
+    # single precision halves the transform's time and is far finer than the noise it draws
+    return scipy.fft.irfft(spectrum.astype(np.complex64), 8 * count)[:count].astype(float)
 
 
 def above_nyquist(freq, density, spacing) -> float:

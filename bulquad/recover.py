@@ -21,6 +21,9 @@ def build_parser() -> argparse.ArgumentParser:
                         help="report the residual offset of a record taken at the common mode")
     parser.add_argument("--edge-window", type=float, metavar="NS",
                         help="fail unless every sample follows its own clock edge within NS")
+    parser.add_argument("--release", type=float, metavar="NS",
+                        help="reset release: fail unless the first code is I0 and no sample comes from an"
+                             " edge before NS")
     return parser
 
 
@@ -32,6 +35,9 @@ def report(args) -> list[str]:
     if args.edge_window is not None:
         delay = iq.check_sample_times(samples, args.edge_window, args.record)
         timing.append(f"sample_delay_ns = {delay:.6g}")
+    if args.release is not None:
+        first = iq.check_release(samples, args.release, args.record)
+        timing.append(f"first_edge_ns = {first:.6g}")
 
     if args.offset:
         residual = iq.offset(pairs, gain)

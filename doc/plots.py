@@ -153,6 +153,20 @@ def plot_dynamic_range(run: Path, out: Path) -> None:
     finish(figure, axes, "averaged chopped pairs", "dynamic range (dB)", out / "dynamic_range.png")
 
 
+# dynamic range against the tone's frequency
+
+def plot_dynamic_range_tones(run: Path, out: Path) -> None:
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for corner in CORNERS:
+        rows = read_csv(corner_runs(run, "model", corner)[0] / "dr_tones.csv")
+        rows.sort(key=lambda row: float(row["tone_hz"]))
+        axes.semilogx([float(row["tone_hz"]) for row in rows], [float(row["dr_db"]) for row in rows],
+                      marker="o", color=COLOURS[corner], label=corner)
+    axes.axhline(90, color="grey", linestyle="--", linewidth=1)
+    axes.axhline(96, color="grey", linestyle=":", linewidth=1)
+    finish(figure, axes, "tone frequency (Hz)", "dynamic range, 4096 pairs (dB)", out / "dynamic_range_tones.png")
+
+
 # recovered tone at each corner
 
 def plot_recovery(run: Path, out: Path) -> None:
@@ -234,6 +248,7 @@ PLOTS = {
     "spectrum": plot_spectrum,
     "dynamic_range": plot_dynamic_range,
     "recovery": plot_recovery,
+    "dynamic_range_tones": plot_dynamic_range_tones,
 }
 
 

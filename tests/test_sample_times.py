@@ -96,3 +96,23 @@ def test_command_line_edge_window(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "outside 0 to 10" in result.stderr
+
+
+def test_release_passes_a_record_from_the_first_edge():
+    samples = iq.parse_record(timed_lines([2.0, 2.0, 2.0, 2.0]))
+    assert iq.check_release(samples, 1800.0) == pytest.approx(2000.0)
+
+
+@pytest.mark.parametrize("edges", [[1500.0, 3000.0, 4000.0, 5000.0], [2000.0, 3000.0, 4000.0, 1700.0]])
+def test_sample_from_an_edge_in_reset_fails(edges):
+    samples = iq.parse_record(timed_lines([2.0, 2.0, 2.0, 2.0], edges))
+    with pytest.raises(ValueError, match="before the release"):
+        iq.check_release(samples, 1800.0)
+
+
+def test_first_code_after_reset_must_be_i0():
+    lines = timed_lines([2.0, 2.0, 2.0, 2.0, 2.0])[1:]
+    with pytest.raises(ValueError, match="not I0"):
+        iq.check_release(iq.parse_record(lines), 1800.0)
+    with pytest.raises(ValueError, match="no samples"):
+        iq.check_release([], 1800.0)

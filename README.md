@@ -16,7 +16,7 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's own devic
                                          +-------------+   |  |                  |
  [iref] --> bias of opamp and preamp        |  cdac_array --+--+ <-- cdac_driver <-- dp, dn
                                             v sampled                            |
- clk, rst_n, chop_en, sampled --> [sequencer] --> arm, sel_q, chop, cmp_en, dp, dn, code, tags
+ clk, rst_n, chop_en, sampled --> [sequencer] --> arm, sel_q, chop, cmp_en, recharge, share, dp, dn, code, tags
 ```
 
 ## Results
@@ -93,7 +93,7 @@ make test      # pytest on the I/Q extraction, the model and the transfer gain r
 | vref | in | 0.5 V | CDAC reference, bottom plates only |
 | clk | in | 16 MHz | sequencer and comparator clock |
 | clk_i, clk_q | in | 1.8 V logic | sampling clocks locked to the tone (10 mHz to 250 kHz); their rising edges are the sampling instants. Square clocks or strobes with a high time of 10 ns or more |
-| rst_n | in | 1.8 V logic | asynchronous reset, active low |
+| rst_n | in | 1.8 V logic | asynchronous reset, active low. Reset holds arm low, so the mixer holds with its sample latch clear, and edges on clk_i and clk_q are ignored. arm rises on the first clk after release, and the first sampling edge may come 200 ns after release |
 | chop_en | in | 1.8 V logic | 1 selects the chopped quadrature mode, 0 the stand-alone ADC mode (every clk_i edge, chop held at 0) |
 | code[9:0], code_valid, code_q, code_chop | out | 1.8 V logic | corrected code of each conversion and its tags |
 

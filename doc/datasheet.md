@@ -18,7 +18,7 @@ The IP contains the analog channel (spice/bulquad.spice and one subcircuit a blo
                                          +-------------+   |  |                  |
  [iref] --> bias of opamp and preamp        |  cdac_array --+--+ <-- cdac_driver <-- dp, dn
                                             v sampled                            |
- clk, rst_n, chop_en, sampled --> [sequencer] --> arm, sel_q, chop, cmp_en, dp, dn, code, tags
+ clk, rst_n, chop_en, sampled --> [sequencer] --> arm, sel_q, chop, cmp_en, recharge, share, dp, dn, code, tags
 ```
 
 | Block | Source | Function |
@@ -42,7 +42,7 @@ The IP contains the analog channel (spice/bulquad.spice and one subcircuit a blo
 | vref | in | 0.5 V | CDAC reference, bottom plates only |
 | clk | in | 16 MHz, 1.8 V logic | sequencer and comparator clock |
 | clk_i, clk_q | in | 1.8 V logic | sampling clocks locked to the tone; their rising edges are the sampling instants |
-| rst_n | in | 1.8 V logic | asynchronous reset, active low |
+| rst_n | in | 1.8 V logic | asynchronous reset, active low. Edges on clk_i and clk_q are ignored in reset, and the first may come 200 ns after release |
 | chop_en | in | 1.8 V logic | 1 selects the chopped quadrature mode, 0 the stand-alone converter |
 | code[9:0] | out | 1.8 V logic | corrected code of the last conversion |
 | code_valid | out | 1.8 V logic | one clk cycle high when code is updated |
@@ -61,7 +61,7 @@ For a tone vcm + A sin(2 pi f (t - tI) + phi), where tI is a rising edge of clk_
 
 **Stand-alone converter (chop_en = 0).** The channel samples on every rising edge of clk_i, chop stays 0, and the codes are plain offset-binary samples of rxin - vcmb. With clk_i at 1 MHz it converts at 1 MS/s. The comparator offset is not cancelled in this mode.
 
-**Reset.** rst_n low clears the sequencer, arms the mixer and selects the I clock and chop phase 0. The first conversion starts on the first selected edge after release.
+**Reset.** rst_n low clears the sequencer and holds arm low, so the mixer holds, its sample latch stays clear and the boost capacitors recharge. Sampling edges during reset are ignored. arm rises on the first rising edge of clk after release, with the I clock and chop phase 0 selected, and the refresh count starts from there. The first sampling edge may come 200 ns after release, and the first code comes from it, tagged I0.
 
 ## Timing
 
