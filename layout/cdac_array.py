@@ -19,6 +19,7 @@ TRACK_PITCH = 0.64
 SLOTS = 4       # tracks in one channel
 STRIP = 1.0
 BUS = 0.8
+TOP_BUS = 0.4
 BUS_PITCH = 1.2
 ROWS = COLUMNS = 32
 GUARD = 1.0     # substrate ring centre line, at least this far out from the rest of the array
@@ -44,7 +45,9 @@ LAYERS = {
 
 # p columns from the west edge to the centre. The east half is the west half turned by
 # 180 degrees, and every n column is its p neighbour upside down, so each bank of either
-# side has its centroid at the centre of the array.
+# side has its centroid at the centre of the array. The n column sits east of its p column
+# in even pairs and west of it in odd ones, so a topp strip faces a topn strip across every
+# other channel only, which halves their coupling.
 ORDER = [9, "A", 8, 9, 7, 8, "B", 9]
 
 
@@ -64,8 +67,8 @@ def place():
         west = column(kind)
         east = [0 if bank == "t" else bank for bank in reversed(west)]
         for index, banks in ((j, west), (15 - j, east)):
-            p_column = 2 * index if index < 8 else 2 * index + 1
-            n_column = 2 * index + 1 if index < 8 else 2 * index
+            p_column = 2 * index + index % 2
+            n_column = 2 * index + 1 - index % 2
             for row in range(ROWS):
                 cells[p_column, row] = ("p", banks[row])
                 cells[n_column, ROWS - 1 - row] = ("n", banks[row])
@@ -145,8 +148,8 @@ def draw():
 
     # top plates on met4 strips, topp joined above the array and topn below it
     top_y = corner(0, ROWS - 1)[1] + UNIT
-    bus_north = (top_y + 0.35, top_y + 0.35 + BUS)
-    bus_south = (-0.35 - BUS, -0.35)
+    bus_north = (top_y + 0.35, top_y + 0.35 + TOP_BUS)
+    bus_south = (-0.35 - TOP_BUS, -0.35)
     west = corner(-1, 0)[0] - 1.5
     for col in range(COLUMNS):
         cx = corner(col, 0)[0] + UNIT / 2
@@ -172,7 +175,8 @@ def draw():
             x = corner(col, row)[0]
             d.box("met3", x - RIM, edge, x + UNIT + RIM, outer)
             d.vias(x + UNIT / 2, outer - 0.2 * step, ny=1)
-        band = (y + 0.5, outer + 0.05) if step > 0 else (outer - 0.05, y + UNIT - 0.5)
+        # the band keeps 2 um from the top-plate bus, which it would otherwise load
+        band = (y + 1.3, outer + 0.05) if step > 0 else (outer - 0.05, y + UNIT - 1.3)
         d.box("met4", corner(-1, 0)[0], band[0], corner(COLUMNS, 0)[0] + UNIT, band[1])
     for col, step in ((-1, -1), (COLUMNS, 1)):
         x = corner(col, 0)[0]
