@@ -6,8 +6,8 @@ XM2 common ibias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 mult=8 m=8 ad=11.6 as=
 XM3 gate ibias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ level-shift current, 0.2 times the reference
 
 * input pair
-XM4 outn inp common common sky130_fd_pr__pfet_01v8 w=100 l=0.19 ad=29 as=29 pd=200.58 ps=200.58 $ L 0.19 for gm/gds 14 at fast_hot, short enough to leave the tail 0.12 V at 0.55 V input and slow_cold
-XM5 outp inn common common sky130_fd_pr__pfet_01v8 w=100 l=0.19 ad=29 as=29 pd=200.58 ps=200.58
+XM4 outn inp common common sky130_fd_pr__pfet_01v8 w=40 l=0.19 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ L 0.19 for gm/gds at fast_hot, w 40 for about 50 fF on each top plate with 90 mV left for the tail at 0.55 V and slow_cold
+XM5 outp inn common common sky130_fd_pr__pfet_01v8 w=40 l=0.19 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * loads
 * The load gates sit one level shift above the output common mode, so the outputs settle
@@ -20,12 +20,15 @@ XR3 mid gate vss sky130_fd_pr__res_high_po w=0.35 l=75 $ the shift follows the r
 XC3 gate mid sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ bypasses the shift for fast common-mode steps
 
 * neutralisation of the pair's gate-drain overlap, which the gain would multiply onto the top plates
-XC4 inp outp sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-XC5 inn outn sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* Each dummy is half a pair device with source and drain on the opposite output, so its two
+* overlaps match the pair's one and follow it over process, which a mim capacitor would not.
+* Its own well at vdd keeps it off down to 0.03 V at its gate.
+XM8 outp inp outp vdd sky130_fd_pr__pfet_01v8 w=20 l=0.19 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM9 outn inn outn vdd sky130_fd_pr__pfet_01v8 w=20 l=0.19 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * noise-limiting load
-XC1 outp vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
-XC2 outn vss sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+XC1 outp vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 $ 58 MHz at slow_cold
+XC2 outn vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8
 
 C1 outp vss 3f $ estimated wire load to the latch
 C2 outn vss 3f $ estimated wire load to the latch
