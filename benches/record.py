@@ -30,6 +30,8 @@ CROSSING_BENCHES = [
 ]
 
 FIGURES = re.compile(r"^(\w+) ([\w.]+)(?: ([^:]*))?: (.*=.*)$")
+GAIN = re.compile(r"(?:^|, )transfer_gain=([-+0-9.eE]+)(?:,|$)")
+COMMITTED_GAIN = re.compile(r"(?m)^a = ([-+0-9.eE]+)$")
 ROW = re.compile(r"^row (\w+), (.*?): (.*)$")
 TROUBLE = re.compile(r"\b(error|fail|failed|missed|not measured|timed out)\b", re.IGNORECASE)
 
@@ -80,15 +82,41 @@ def section(title, report):
     return lines
 
 
+def transfer_gains(report, corners):
+    """Transfer gain a at each crossing from the dac_step figures, against the committed a."""
+    committed = float(COMMITTED_GAIN.search(Path("bulquad/transfer_gain.txt").read_text()).group(1))
+    found = {}
+    for corner, _, values in report["figures"]:
+        gain = GAIN.search(values)
+        if gain:
+            found[corner] = float(gain.group(1))
+    lines = [
+        "The transfer gain a of each crossing, from the dac_step runs below, against the committed",
+        f"a = {committed:g} (bulquad/transfer_gain.txt). Every recovered magnitude is scaled by the",
+        "committed a over the crossing's own, so the last column is the gain error that a alone adds.",
+        "",
+        "| Crossing | a | Magnitude error from a |",
+        "|---|---|---|",
+    ]
+    for corner in corners:
+        if corner in found:
+            lines.append(f"| {corner} | {found[corner]:.5f} | {100 * (committed / found[corner] - 1):+.2f} % |")
+        else:
+            lines.append(f"| {corner} | not measured | |")
+            report["problems"].append(f"no transfer gain at {corner}")
+    return lines + [""]
+
+
 def crossings(args):
     corners = list(CROSSINGS)
     reports = []
     for bench, cell in CROSSING_BENCHES:
         # only the comparator's row has mismatch samples; other benches would run unmatched copies
         samples = args.samples if bench == "comparator" else None
-        reports.append((f"{bench} ({cell})",
-                        run("benches/crossings.toml", bench, corners, args.out / bench,
-                            args.cores, samples)))
+        report = run("benches/crossings.toml", bench, corners, args.out / bench, args.cores, samples)
+        reports.append((f"{bench} ({cell})", report))
+        if bench == "dac_step":
+            gains = transfer_gains(report, corners)
     reports.append((f"channel (whole channel at {args.channel})",
                     run("benches/crossings.toml", "channel", [args.channel],
                         args.out / "channel", args.cores)))
@@ -107,6 +135,8 @@ def crossings(args):
     ]
     lines += [f"| {name} | {text} |" for name, text in CROSSINGS.items()]
     lines.append("")
+    print("\n".join(gains))
+    lines += gains
     return lines, reports
 
 
