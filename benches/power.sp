@@ -4,6 +4,10 @@ power: stand-alone mode at 1 MS/s with a -1 dBFS tone, sequencer at transistor l
 
 vrx rxsrc 0 sin({vcm} 0.445 240.234375k)
 
+* The standard cells' flip-flops at the default tolerance of 1e-3 missed a transition of D now and
+* then, and a conversion took 9 or 12 clk cycles instead of 11. At 3e-4 they did not.
+.option reltol=3e-4
+
 .control
 save i(vsup) i(vrefs) i(vcms) i(vlogic) v(vdd) v(vrefsrc) v(vcmsrc)
 save v(arm) v(code_valid) v(dp0) v(dn0)
@@ -64,6 +68,20 @@ print analog_mw sequencer_mw power_mw
 if conversions < 1.5 or codes_out < 1.5 or abs(lsb_decisions - conversions) > 0.5
   echo "error: the channel did not convert (conversions $&conversions, codes $&codes_out, lsb decisions $&lsb_decisions)"
   quit 1
+end
+
+* each conversion of the window takes eleven clk cycles from arm falling to code_valid
+foreach conversion 2 3
+  let start = -1
+  let done = -1
+  meas tran start when v(arm)=$&half fall=$conversion
+  meas tran done when v(code_valid)=$&half rise=$conversion
+  let cycles = (done - start) / 62.5n
+  echo "conversion $conversion: $&cycles clk cycles"
+  if start < 0 or done < start or abs(cycles - 11) > 0.1
+    echo "error: conversion $conversion took $&cycles clk cycles, not 11"
+    quit 1
+  end
 end
 .endc
 .end

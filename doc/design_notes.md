@@ -94,8 +94,18 @@ Device voltages above vdd, from the hold bench (the largest Vgs, Vgd and Vds of 
 ## Run time
 
 - A whole-channel run took about 4 CPU minutes on the first cut. With the sample latch and the boost refresh the mixer grew from about 90 to 330 devices, and a run of 2.6 us took 101 s against 25 s with the first-cut mixer on the same extracted array (34,541 against 17,936 transient iterations). The extracted array adds about 15 %. The first channel and strobe runs on the new netlists stopped at signoff's 20-minute time-out on a loaded machine, so those benches now have 75 minutes.
-- A 10 ns maximum step on the offset bench (in place of the 1 ns that its print step sets) shortened a typical run from 7 min 51 s to 7 min 19 s with the same figures. The step count is set by the clock and logic edges, not by the print step, so the change was not kept.
-- The power bench with the sequencer's gate netlist at transistor level (204 cells of the PDK's standard-cell library) costs about 45 CPU minutes for 4.5 us, against about 8 minutes for 6.5 us with the sequencer in Icarus. Its window is two conversions (2.5 to 4.5 us).
+- A 10 ns maximum step on the offset bench (in place of the 1 ns that its print step sets) shortened a typical run from 7 min 51 s to 7 min 19 s with the same figures, at reltol=1e-4. At that tolerance the step count is set by the clock and logic edges, so the change was not kept then.
+- The mixer's refresh counter toggled with clk through every track and cost a factor of about 1.7 on every whole-channel run. It moved into the sequencer (refresh_timer, registered outputs recharge and share), and the mixer only gates them by track and shapes the share pulse.
+- The run tolerance was chosen by comparing codes at typical. The channel gave the codes 729, 889, 294 and 135 in both pairs, and two offset samples gave 508, 508, 507, 507 and 514, 514, 513, 513, in each of these settings: reltol=1e-4 with the 1 ns step that the print step sets (channel 12.5 CPU minutes, offset 5.5 a sample on a loaded machine), the default reltol of 1e-3 with the same step (channel 9.2), the default reltol with a 10 ns step limit (channel 6.1, offset 2.8 a sample) and the same with KLU (channel 3.7, offset 1.5 a sample on the shortened deck). Only the sample times moved, by up to 0.1 ns. At the default tolerance the 1 ns step forced about 2,500 of the 4,100 timepoints of 2.5 us of the channel, and the MOSFET models took 40 of its 59 s. The whole-channel benches run at the default tolerance with a 10 ns step limit, on KLU.
+- KLU has no .noise analysis, so the noise and comparator decks select the sparse solver again with `.option sparse` after the header's `klu`, which ngspice takes in that order. blocks.noise fails unless the noise deck does so.
+- The sequencer's standard cells at transistor level do not tolerate the default reltol. In the power bench a flip-flop of the step counter missed a transition of its D input, so a conversion took 9 clk cycles instead of 11 (9 with reltol=1e-3 and a 10 ns step limit, 12 with the trapezoidal rule swapped for gear). At reltol=3e-4 and 1e-4, and with trtol=1, every conversion took 11 cycles and the codes agreed (884 and 227). A gate-level Icarus run of the same netlist on the kit's cell models passed the sequencer bench, so the logic itself is right. The power deck runs at reltol=3e-4 (12.7 CPU minutes on a loaded machine, against 17.8 at 1e-4) and fails unless each conversion in its window takes 11 cycles.
+- The offset, agreement and power decks now release reset at 0.1 us and take their first sampling edge at 0.5 us, 200 ns or more after arm rises, in place of 1.5 to 2 us. The offset record is still one chopped pair at 1 us spacing, the agreement record one chopped pair of the channel tone, and the power window two conversions.
+- The hold deck ran an operating point before its transient. With the refresh timer in d_cosim the second analysis found the Icarus simulation already run ("This VVP simulation has already run and can not be reused"), so the timer had no inputs and the refresh never fired. The deck reads t_edge as a constant vector and runs the transient alone.
+- The model bench hung with no CPU time used, because blocks.py linked the d_cosim model into the run folder for the sampler deck only, and the on-resistance deck asked for $ROOT/build/rtl/refresh.vvp. Every deck that blocks.py assembles now has its models linked.
+
+## Reset
+
+- Reset held arm high, so the mixer's sample latch was never cleared in reset. The new reset test, which drives sampling edges and an unknown and then set `sampled` in reset, failed three times on that RTL: arm not low in reset, a first code from the sample of an edge at 296 ns in reset instead of the first edge after release at 1,094 ns, and a code of 211 for the stale input instead of 711. Reset now holds arm low, which clears the latch, and arm rises on the first clk after release.
 
 ## Sequencer testbench
 
@@ -104,7 +114,10 @@ Device voltages above vdd, from the hold bench (the largest Vgs, Vgd and Vds of 
 
 ## Model
 
-- The model's unchopped flicker is drawn down to the lowest bin of the record, as the noise row integrates from 244 Hz. In a model run made outside CI with the flicker drawn down to an eighth of that, the dynamic range at slow_cold fell from 102.5 to about 94.8 dB. The cause is a code step error at mid-scale from the small difference in transfer gain between the two sides. At slow_cold the top plates carry only 0.16 mV of noise to dither that step, so the pair difference follows the slow drift of the chopped flicker. The figure stays above the specification's 90 dB either way.
+- The dynamic range was first computed with conversions 1 us apart and the flicker drawn down to the lowest bin of that 16 ms record (61 Hz). A model run made outside CI with the flicker drawn down to an eighth of that gave 94.8 dB at slow_cold against 102.5 dB, and this note put it down to a code step error at mid-scale from the small difference in transfer gain between the two sides. That explanation was wrong. With the same parameters and equal transfer gains on both sides the result did not change, and neither did a whole-LSB offset added after the swap that changed from pair to pair (0 to 7 or 0 to 15 LSB). The cause is the quantiser's small-signal gain. The noise at the top plates is about 0.2 LSB rms at slow_cold, too little to dither the code steps, so the averaged I part of a small input, here the buffer's unchopped error of about 0.25 mV, depends on where the chopped offset sits within an LSB. Over one LSB of chopped offset the averaged I part moved from 163 to 348 uV (model, slow_cold parameters of the signed-off netlists, 100 trials at each eighth of an LSB) while its rms gave 101.5 to 104.1 dB. Flicker drawn below the record's lowest bin moves the chopped offset from record to record, which turns that dependence into spread between records. The dynamic range at each served tone, with the flicker drawn down to that tone's own lowest bin as the row defines it, is 102.5 to 102.6 dB on the same parameters, so the 94.8 dB run measured a record-to-record drift of the residual offset and not the noise of one record. A whole-LSB dither cannot help, because the dependence repeats every LSB. A dither of quarter LSBs that changes from pair to pair cut the movement of the averaged I part to 26 uV in the model, and halves to 31 uV, with the same dynamic range. No sub-LSB dither is built, since the array has no fractional unit, and signoff/pending lists it.
+- The model draws every tone at its own edge times, I0 at t, Q0 at t + T/4, I1 at t + T and Q1 at t + 5T/4, on a quarter-period grid. A 4096-pair record lasts 8192 periods, so its lowest bin is f/8192 (30.5 Hz at 250 kHz, 1.2 uHz at 10 mHz), and the flicker above the grid's Nyquist frequency of 2/T is drawn as white noise. At low tones the pair halves lie far apart, so the chopped flicker above about 1/T is no longer cancelled. The comparator's flicker is small, and the figure moves by only 0.2 dB from 250 kHz to 10 mHz.
+- A track of 75 ms took the model's integrator billions of steps. A track longer than 200 of its largest time constants now starts that far before the edge, from the source, since nothing of its start survives.
+
 - The model's circuit fault first used a 4.5 um boost capacitor on the rxin gates, and the SNDR at slow_cold stayed at 57.4 dB. At 3 um the on-resistance spreads from 258 ohm to 2.7 kohm and the SNDR falls to 35.5 dB (55.3 dB at typical, which still passes).
 
 ## Sequencer flow
@@ -112,5 +125,5 @@ Device voltages above vdd, from the hold bench (the largest Vgs, Vgd and Vds of 
 - A `set_max_transition 1.5` in the SDC made OpenROAD stop with a segmentation fault in timing-driven placement at the ss, 1.28 V corner, where repair could not meet it. The SDC leaves the transition limit to each Liberty file.
 - The first floorplan was too small for the placement density. The core is 80 x 80 um on a 100 x 100 um die at a density of 0.55.
 - The PDK has no ss view of the standard cells at 125 C and 1.62 V, so the flow's slow corner is the slowest view there is (ss, -40 C, 1.28 V), which bounds the whole supply and temperature range from below.
-- In CI signoff ran the flow bench once for each of the three corners, although the bench has no corners, and the three runs gave the same figures. The cause was not looked into, and it costs about 10 CPU minutes.
+- In CI signoff ran the flow bench once for each of the three corners, although the bench has no corners, and the three runs gave the same figures. The locked row sequencer_area names no corners, so it asks for the flow at every corner. It costs about 10 CPU minutes and stays, since the row is locked.
 - The first SDC gave cmp_p and cmp_n an input delay of 5 ns after the rising edge, while the comparator may take up to 20 ns to decide a 0.25 mV input at slow_cold. With 20 ns the worst setup slack moved from 1.895 to 1.886 ns, because the worst path is the one from `sampled` into the synchroniser.
