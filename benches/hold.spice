@@ -20,7 +20,6 @@ rref vrefsrc vref 10
 * arm rises just before the clk edge at 205 ns, so the refresh counts from that edge and every
 * recharge ends at a whole number of microseconds plus 955 ns, when the spare boosts are re-boosted
 * from rxin. Edge 1 lands 3 ns later, since t_edge is a whole number of microseconds plus 958 ns.
-vtedge tedge 0 {t_edge}
 vclk clksrc 0 pulse(0 {vdd} 17n 1n 1n 30.25n 62.5n)
 rclk clksrc clk 50
 vclki clkisrc 0 pwl(0 0 {t_edge} 0 {t_edge + 1n} {vdd} {t_edge + 200n} {vdd} {t_edge + 201n} 0
@@ -42,12 +41,13 @@ cpre_p topp vss 40f
 cpre_n topn vss 40f
 csampled sampled vss 5f
 
+.csparam t_edge = {t_edge}
+
 .include refresh.spice
 
 .control
-* the track length comes from the deck as the value of vtedge; no operating point is run first,
+* the track length comes from the deck as a constant vector; no operating point is run first,
 * because d_cosim's simulation cannot start a second time
-let t_edge = @vtedge[dc]
 let t_stop = t_edge + 1300n
 let t_keep = t_edge - 1700n
 let t_long = t_edge + 100n
