@@ -1,4 +1,4 @@
-"""Largest gate-source, gate-drain and drain-source voltages of every MOSFET in a subcircuit."""
+"""Largest voltages across the terminals of every MOSFET in a subcircuit, and their excess over the supply."""
 
 import argparse
 import sys
@@ -6,9 +6,20 @@ from pathlib import Path
 
 import numpy as np
 
+# Gate to bulk is not counted while the channel is inverted: the gate must be this far beyond the
+# source or the drain, toward inversion (above for an NMOS, below for a PMOS), and on the
+# inverting side of the bulk. The oxide then carries Vgs or Vgd, which are checked at every instant.
+CHANNEL_ON_V = 0.7
+
+PAIRS = (("vgs", "gate", "source"), ("vgd", "gate", "drain"), ("vds", "drain", "source"),
+         ("vgb", "gate", "bulk"), ("vdb", "drain", "bulk"), ("vsb", "source", "bulk"))
+
+PAIR_WORDS = {"vgs": "gate to source", "vgd": "gate to drain", "vds": "drain to source",
+              "vgb": "gate to bulk", "vdb": "drain to bulk", "vsb": "source to bulk"}
+
 
 def read_devices(netlist: Path, subckt: str):
-    """Return (ports, devices) of one subcircuit, each device as (name, drain, gate, source)."""
+    """Return (ports, devices) of one subcircuit, each device a dict of its name, polarity and terminals."""
     ports = None
     devices = []
     lines = netlist.read_text().splitlines()
@@ -27,7 +38,15 @@ def read_devices(netlist: Path, subckt: str):
         if inside and keyword.startswith("x") and any("fet" in f for f in fields):
             if len(fields) < 6:
                 raise ValueError(f"{netlist}: device line too short: {line}")
-            devices.append((fields[0], fields[1], fields[2], fields[3]))
+            model = fields[5].lower()
+            if "nfet" in model:
+                polarity = 1
+            elif "pfet" in model:
+                polarity = -1
+            else:
+                raise ValueError(f"{netlist}: neither nfet nor pfet: {line}")
+            devices.append({"name": fields[0], "polarity": polarity, "drain": fields[1],
+                            "gate": fields[2], "source": fields[3], "bulk": fields[4]})
     if ports is None:
         raise ValueError(f"{netlist}: no subcircuit {subckt}")
     if not devices:
@@ -74,18 +93,51 @@ def node_wave(waves, instance, ports, node):
     return waves[key]
 
 
-def largest(waves, instance, ports, devices):
-    """Return {'vgs': (volts, device), 'vgd': ..., 'vds': ...}."""
-    worst = {"vgs": (-1.0, ""), "vgd": (-1.0, ""), "vds": (-1.0, "")}
-    for name, drain, gate, source in devices:
-        d = node_wave(waves, instance, ports, drain)
-        g = node_wave(waves, instance, ports, gate)
-        s = node_wave(waves, instance, ports, source)
-        for kind, value in (("vgs", np.max(np.abs(g - s))), ("vgd", np.max(np.abs(g - d))),
-                            ("vds", np.max(np.abs(d - s)))):
-            if value > worst[kind][0]:
-                worst[kind] = (float(value), name)
-    return worst
+def channel_on(polarity, vgs, vgd):
+    """Instants at which the channel is inverted from at least one end."""
+    return np.maximum(polarity * vgs, polarity * vgd) >= CHANNEL_ON_V
+
+
+def pair_voltages(device, waves, instance, ports):
+    """Each terminal pair's voltage over time; vgb is zero at the instants that the exception covers."""
+    node = {terminal: node_wave(waves, instance, ports, device[terminal])
+            for terminal in ("drain", "gate", "source", "bulk")}
+    voltages = {kind: node[first] - node[second] for kind, first, second in PAIRS}
+    polarity = device["polarity"]
+    excepted = channel_on(polarity, voltages["vgs"], voltages["vgd"]) & (polarity * voltages["vgb"] > 0)
+    voltages["vgb"] = np.where(excepted, 0.0, voltages["vgb"])
+    return voltages
+
+
+def assess(waves, instance, ports, devices, supply="vdd"):
+    """Return the largest |V| of each pair over all devices, and the worst excesses over the supply.
+
+    largest maps each pair to (volts, device); excesses lists (excess, volts, device, pair, time)
+    for every device at its own worst instant, worst first.
+    """
+    if supply.lower() not in waves:
+        raise ValueError(f"no waveform for the supply {supply}")
+    if "time" not in waves:
+        raise ValueError("no time column")
+    vdd = waves[supply.lower()]
+    time = waves["time"]
+    largest = {kind: (-1.0, "") for kind, _, _ in PAIRS}
+    excesses = []
+    for device in devices:
+        voltages = pair_voltages(device, waves, instance, ports)
+        worst = None
+        for kind, _, _ in PAIRS:
+            magnitude = np.abs(voltages[kind])
+            peak = float(np.max(magnitude))
+            if peak > largest[kind][0]:
+                largest[kind] = (peak, device["name"])
+            excess = magnitude - vdd
+            index = int(np.argmax(excess))
+            if worst is None or excess[index] > worst[0]:
+                worst = (float(excess[index]), float(magnitude[index]), device["name"], kind, float(time[index]))
+        excesses.append(worst)
+    excesses.sort(key=lambda item: -item[0])
+    return largest, excesses
 
 
 def main(argv=None) -> int:
@@ -97,6 +149,9 @@ def main(argv=None) -> int:
                         help="print the control lines that save every node of the subcircuit, and stop")
     parser.add_argument("--subckt", default="mixer")
     parser.add_argument("--instance", default="xmix", help="instance name of the subcircuit in the deck")
+    parser.add_argument("--supply", default="vdd", help="node whose voltage the excess is taken over")
+    parser.add_argument("--worst", type=int, default=1, metavar="N",
+                        help="name the N devices with the largest excess")
     args = parser.parse_args(argv)
     if args.probe is not None:
         try:
@@ -110,14 +165,18 @@ def main(argv=None) -> int:
     try:
         ports, devices = read_devices(args.netlist, args.subckt)
         waves = read_waves(args.data)
-        worst = largest(waves, args.instance, ports, devices)
+        largest, excesses = assess(waves, args.instance, ports, devices, args.supply)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for kind in ("vgs", "vgd", "vds"):
-        value, name = worst[kind]
+    for kind, _, _ in PAIRS:
+        value, name = largest[kind]
         print(f"largest {kind} on {name}")
         print(f"max_{kind}_v = {value:.4f}")
+    for excess, volts, name, kind, time in excesses[:max(args.worst, 1)]:
+        print(f"overstress on {name}, {PAIR_WORDS[kind]} ({kind}), {volts:.4f} V at {time * 1e6:.5f} us, "
+              f"{excess:+.4f} V over {args.supply}")
+    print(f"overstress_v = {excesses[0][0]:.4f}")
     return 0
 
 
