@@ -14,10 +14,10 @@ vhigh high 0 {vdd}
 
 * whole channel held in track, phase 0, latch in reset
 * The sample latch of the mixer is bistable at dc and the operating point finds it set, so a
-* noiseless 1 kohm pull-down on its output holds it clear, as arm leaves it before an edge.
+* noiseless 1 kohm pull-up on latch_b holds it clear, as arm leaves it before an edge.
 * The boost nodes of the tracking gates float at dc, so a noiseless 10 Mohm bias holds each
 * where its boost capacitor puts it in a transient run (input plus 0.85 vdd).
-rlatch xdut.xmix.latch 0 1k noisy=0
+rlatch high xdut.xmix.latch_b 1k noisy=0
 vboost boostsrc 0 {vcm + 0.85*vdd}
 rboostp boostsrc xdut.xmix.g_rp 10meg noisy=0
 rboostn boostsrc xdut.xmix.g_cn 10meg noisy=0
