@@ -19,11 +19,11 @@ XMPpickb sample_clk pick_q vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 * sample latch, set by the selected rising edge, cleared while arm is low
 XMNsclk sample_clkb sample_clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPsclk sample_clkb sample_clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XCsclk sample_clkb vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1 $ without it the sampling edge kicked sample_clkb over vdd
+XCsclk sample_clkb vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1 $ slows sample_clkb, whose fast edges kicked it over vdd
 XMNmsta xmst arm vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ at the rail, so the clock never kicks a floating stack node below vss
 XMNmstb master_b sample_clkb xmst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ narrow, so the clock couples little into master_b while arm is low
 XMNmstc master_b master xmst vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPmsta master_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPmsta master_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPmstb ymst sample_clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPmstc master_b master ymst vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ at the output, so that master rising at every arm finds ymst low
 XMNmst master master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -161,19 +161,18 @@ XMPshra share_b share vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as
 XMPshrb share_b trackc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNshrt share_t share_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPshrt share_t share_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XCshrt share_t vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1 $ slows share_t, which overshot the rails into its light load at -40 C
 
 * share pulse, about a nanosecond at the start of count 14
 * The pulse is kept short against the keepers, so they take little charge from the boosted nodes.
-XMNshd1 share_d1 share_t vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPshd1 share_d1 share_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNshd2 share_d2 share_d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPshd2 share_d2 share_d1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNshd2 share_d2 share_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPshd2 share_d2 share_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XCshd share_d2 vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 mult=1 m=1 $ sets the pulse width; long devices in its place overshot the rails by their channel charge
 XMNshd3 share_d3 share_d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPshd3 share_d3 share_d2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNplsa pulse_b share_t xpls vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XMNplsa pulse_b share_t xpls vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNplsb xpls share_d3 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-XMPplsa pulse_b share_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPplsa pulse_b share_t vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPplsb pulse_b share_d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNpls pulse pulse_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPpls pulse pulse_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -189,7 +188,7 @@ XMNrund0 run0d run0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 XMPrund0 run0d run0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNrset0 run0bd run0d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bottom-plate reset rises late, and falls late so that it holds bs while the spare gate starts to charge
 XMPrset0 run0bd run0d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNkick0 kick0 pulse on0b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ source on on0b in place of a series device, whose floating node was kicked below vss
+XMNkick0 kick0 pulse on0b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ source on on0b in place of a series device, whose floating node was kicked below vss
 XMPkick0a kick0 pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPkick0b kick0 on0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -204,23 +203,23 @@ XMNrund1 run1d run1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 XMPrund1 run1d run1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNrset1 run1bd run1d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bottom-plate reset rises late, and falls late so that it holds bs while the spare gate starts to charge
 XMPrset1 run1bd run1d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNkick1 kick1 pulse on1b vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ source on on1b in place of a series device, whose floating node was kicked below vss
+XMNkick1 kick1 pulse on1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ source on on1b in place of a series device, whose floating node was kicked below vss
 XMPkick1a kick1 pulse vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPkick1b kick1 on1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * spare boost of rp, a copy of the main bootstrap that is recharged while rp tracks
 XCsrp ts_rp bs_rp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1 $ spare boost, its ratio a little above the main one so that sharing makes up the droop
 XMCsrp ts_rp gs_rp vdd ts_rp sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ recharges the spare from vdd; long, to leak little
-XMGsrp gs_rp zs_rp ts_rp ts_rp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGsrp gs_rp zs_rp ts_rp ts_rp sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMIsrp bs_rp gs_rp rxin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZPsrp zs_rp run0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZNsrp zs_rp run0 bs_rp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZBsrp zs_rp gs_rp bs_rp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDsrp gs_rp vdd xs_rp xs_rp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEsrp xs_rp run0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHsrp xs_rp run0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHsrp xs_rp run0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XCxsrp xs_rp vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1 $ absorbs the charge of the holding device as it turns off
-XMBsrp bs_rp run0bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBsrp bs_rp run0bd vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMXsrp ts_rp y_rp t_rp t_rp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ transfer gate, on while kicked; y stays within vdd below the boost
 XMKsrp y_rp vdd t_rp t_rp sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper; gate at vdd, so it conducts only when the input could open the transfer gate
 XCkrp kick0 y_rp sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=1 m=1 $ kicks the transfer gate down by about 0.8 vdd; larger kicks put more than vdd across it
@@ -228,16 +227,16 @@ XCkrp kick0 y_rp sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=1 m=1 $ kicks the t
 * spare boost of cn, a copy of the main bootstrap that is recharged while cn tracks
 XCscn ts_cn bs_cn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1
 XMCscn ts_cn gs_cn vdd ts_cn sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMGscn gs_cn zs_cn ts_cn ts_cn sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGscn gs_cn zs_cn ts_cn ts_cn sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMIscn bs_cn gs_cn vcmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZPscn zs_cn run0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZNscn zs_cn run0 bs_cn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZBscn zs_cn gs_cn bs_cn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDscn gs_cn vdd xs_cn xs_cn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEscn xs_cn run0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHscn xs_cn run0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHscn xs_cn run0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XCxscn xs_cn vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1
-XMBscn bs_cn run0bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBscn bs_cn run0bd vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMXscn ts_cn y_cn t_cn t_cn sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKscn y_cn vdd t_cn t_cn sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCkcn kick0 y_cn sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=1 m=1
@@ -245,16 +244,16 @@ XCkcn kick0 y_cn sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=1 m=1
 * spare boost of rn, a copy of the main bootstrap that is recharged while rn tracks
 XCsrn ts_rn bs_rn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1
 XMCsrn ts_rn gs_rn vdd ts_rn sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMGsrn gs_rn zs_rn ts_rn ts_rn sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGsrn gs_rn zs_rn ts_rn ts_rn sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMIsrn bs_rn gs_rn rxin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZPsrn zs_rn run1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZNsrn zs_rn run1 bs_rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZBsrn zs_rn gs_rn bs_rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDsrn gs_rn vdd xs_rn xs_rn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEsrn xs_rn run1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHsrn xs_rn run1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHsrn xs_rn run1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XCxsrn xs_rn vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1
-XMBsrn bs_rn run1bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBsrn bs_rn run1bd vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMXsrn ts_rn y_rn t_rn t_rn sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKsrn y_rn vdd t_rn t_rn sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCkrn kick1 y_rn sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=1 m=1
@@ -262,16 +261,16 @@ XCkrn kick1 y_rn sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=1 m=1
 * spare boost of cp, a copy of the main bootstrap that is recharged while cp tracks
 XCscp ts_cp bs_cp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1 m=1
 XMCscp ts_cp gs_cp vdd ts_cp sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMGscp gs_cp zs_cp ts_cp ts_cp sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMGscp gs_cp zs_cp ts_cp ts_cp sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMIscp bs_cp gs_cp vcmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZPscp zs_cp run1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZNscp zs_cp run1 bs_cp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZBscp zs_cp gs_cp bs_cp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDscp gs_cp vdd xs_cp xs_cp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEscp xs_cp run1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHscp xs_cp run1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHscp xs_cp run1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XCxscp xs_cp vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 mult=1 m=1
-XMBscp bs_cp run1bd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBscp bs_cp run1bd vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XMXscp ts_cp y_cp t_cp t_cp sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMKscp y_cp vdd t_cp t_cp sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCkcp kick1 y_cp sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2 mult=1 m=1
