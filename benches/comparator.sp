@@ -1,7 +1,8 @@
 Comparator: preamp and StrongARM latch over the input common mode, offset by bisection
 
-* the other benches run on KLU, which has no .noise analysis
-.option sparse
+* the other benches run on KLU, which has no .noise analysis, and bypass model evaluations,
+* which moved the bisected offsets by up to 20 uV
+.option sparse bypass=0
 
 * supplies and bias from the reference, so the tail follows the corner
 Vsupply vdd 0 {vdd}
@@ -93,11 +94,23 @@ foreach level $levels
   let noise_in = onoise_total/$gain*1000
   set noise_50k = "$&noise_in"
 
-  * offset: clocked decision of one cycle from the operating point, bisected over +/-20 mV
+  * offset: clocked decision of one cycle from the operating point, bisected over +/-20 mV, or
+  * over +/-0.5 mV about the last common mode's offset, which needs five fewer decisions for the
+  * same step; the wide range is taken again if the narrow one does not hold the offset
   set low = -0.02
   set high = 0.02
+  set steps = 15
+  set narrow = 0
+  if $position gt 1
+    let low_try = $offset - 0.0005
+    let high_try = $offset + 0.0005
+    set low = "$&low_try"
+    set high = "$&high_try"
+    set steps = 10
+    set narrow = 1
+  end
   set count = 0
-  while $count lt 15
+  while $count lt $steps
     if $count = 0
       let trial = $low
     else
@@ -116,28 +129,47 @@ foreach level $levels
     let split = v(xlatch.latch_p)[last] - v(xlatch.latch_n)[last]
     let resolved = abs(split) gt 0.5*v(vdd)[0]
     let upper = split gt 0
+    let widen = 0
     if resolved = 0
       * a tie is the threshold itself, unless it happens at the ends of the range
       if $count lt 2
-        echo "error: no decision at $trial V, common mode $level V"
-        quit 1
+        if $narrow = 0
+          echo "error: no decision at $trial V, common mode $level V"
+          quit 1
+        end
+        let widen = 1
+      else
+        set low = $trial
+        set high = $trial
+        set count = $steps
       end
-      set low = $trial
-      set high = $trial
-      set count = 15
     else
       if $count = 0
         if upper = 1
-          echo "error: offset beyond -20 mV at common mode $level V"
-          quit 1
+          if $narrow = 0
+            echo "error: offset beyond -20 mV at common mode $level V"
+            quit 1
+          end
+          let widen = 1
         end
       end
       if $count = 1
         if upper = 0
-          echo "error: offset beyond 20 mV at common mode $level V"
-          quit 1
+          if $narrow = 0
+            echo "error: offset beyond 20 mV at common mode $level V"
+            quit 1
+          end
+          let widen = 1
         end
       end
+    end
+    if widen = 1
+      set low = -0.02
+      set high = 0.02
+      set steps = 15
+      set narrow = 0
+      set count = -1
+    else
       if $count ge 2
         if upper = 1
           set high = $trial

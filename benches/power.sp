@@ -6,7 +6,7 @@ vrx rxsrc 0 sin({vcm} 0.445 240.234375k)
 
 * The standard cells' flip-flops at the default tolerance of 1e-3 missed a transition of D now and
 * then, and a conversion took 9 or 12 clk cycles instead of 11. At 3e-4 they did not.
-.option reltol=3e-4
+.option reltol=3e-4 bypass=0
 
 .control
 save i(vsup) i(vrefs) i(vcms) i(vlogic) v(vdd) v(vrefsrc) v(vcmsrc)

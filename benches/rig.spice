@@ -1,6 +1,10 @@
 * whole-channel rig: sources with their impedances, the sequencer in icarus, the analog top level
 .include ../spice/bulquad.spice
 
+* The channel at typical and two offset samples gave the same codes at the default tolerance as at
+* 1e-4, in about a third of the time, so the whole-channel decks take the default.
+.option reltol=1e-3
+
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 vrefs vrefsrc 0 {vref}

@@ -117,3 +117,53 @@ The first cut was read netlist by netlist, and its channel waveforms were examin
      - medium
      - The noise row integrates from 244 Hz to 10 GHz with the preamplifier at its worst common mode over 0.03 to 0.55 V, and prints the 50 kHz figure beside it.
      - input_noise
+
+Review of the signed-off channel
+--------------------------------
+
+The channel as signed off was read once more by a reviewer who had the specification, the plan and the project, and the cost of its runs was measured on the channel deck. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - K
+     - The dynamic range was computed with conversions 1 us apart and the flicker drawn down to 61 Hz, a timing that no served tone has. A tone f has its pair halves 1/f apart and a 4096-pair record of 8192/f, up to 9.5 days at 10 mHz. A model run with the flicker drawn eight times lower gave 94.8 dB at slow_cold.
+     - medium
+     - The model takes every tone at its own edge times, with the flicker drawn down to the lowest bin of its own record, and the row's figure is the worst of 250 kHz, 1 kHz, 10 Hz and 10 mHz. Every tone is above 96 dB at every corner, so no dither was added. The 94.8 dB run moved the chopped offset from record to record, and the averaged I part of a sub-LSB input depends on where that offset sits within an LSB, because 0.2 LSB of noise does not dither the code steps. A whole-LSB dither does not change that, and a sub-LSB dither is open in signoff/pending.
+     - dynamic_range and dynamic_range_stretch rows; the datasheet's curve of dynamic range against tone frequency
+   * - L
+     - Reset held arm high, so the mixer's sample latch was never cleared in reset, and a clk_i edge in reset, or a latch that powered up set, was converted as I0 after release.
+     - medium
+     - Reset holds arm low, which clears the latch and lets the boost capacitors recharge in hold. arm rises on the first clk after release, and the first sampling edge may come 200 ns after release.
+     - the sequencer's reset test (sampling edges and an unknown and then set `sampled` in reset); the reset bench at every corner, project rows reset_magnitude and reset_phase (2 % and 2 deg), whose reader fails unless the first code is I0 and no sample comes from an edge in reset
+   * - M
+     - CI took 6,013 s of the 7,200 s in which a landing is accepted, and 665 CPU minutes. The mixer's refresh counter cost a factor of 1.7 on every whole-channel run and reltol=1e-4 another 1.6.
+     - medium
+     - The refresh is counted in the sequencer (registered outputs recharge and share, counting while arm is high), and the mixer only gates them by track. The whole-channel benches run at the default tolerance with a 10 ns step limit on KLU, which gave the same codes as reltol=1e-4. The power bench runs at reltol=3e-4, where the standard cells stay correct.
+     - the CPU time that .ci/run prints; the CPU time of make channel
+   * - N
+     - The one transfer gain measured at typical against a at ss, 1.62 V, -40 C with the passives low was estimated to give 1.83 to 2.03 % of magnitude error there, and the channel had run only at the favourable crossing.
+     - low
+     - The channel runs at both capacitors-low crossings as project rows. The preamplifier pair is 40 um wide with dummy devices for neutralisation in place of MIM capacitors, and the array's columns are paired and its top-plate bus narrowed, which cuts the top-plate capacitance that does not follow the MIM corner by about half.
+     - signoff/crossings.toml, rows recovery_magnitude_passives_low and recovery_phase_passives_low (2 % and 2 deg); make crossings, which prints the transfer gain at each crossing
+   * - O
+     - The hold bench printed 2.43 V across drain and source of a mixer device at fast_hot, past the 0 to 1.95 V in which the SkyWater PDK's device documentation gives the 1.8 V FET models as valid.
+     - medium
+     - No mixer MOSFET sees more than vdd + 0.1 V across any two terminals, gate to bulk of a conducting switch excepted. The cascodes sit in their own p-wells with their source node held at vdd while tracking, the delays are set by small capacitors instead of long inverters, and the stack nodes that were kicked past the rails are gone.
+     - hold bench (project rows device_voltage_hold and device_voltage_hold_low_supply) and refresh-sweep bench (device_voltage_refresh), each at most 0.1 V
+   * - P
+     - No bench put a sampling edge at a refresh event. With the real buffer the common-mode spare's re-boost was estimated to leave about 0.2 LSB for 1 to 5 ns.
+     - medium
+     - A refresh-sweep bench steps the sampling edge across one refresh period after several periods of tracking, every 0.5 ns within 10 ns of each refresh event, with the buffer driving vcmb.
+     - refresh_sweep bench, project row refresh_sample_error (0.25 LSB) at every corner
+   * - Q
+     - The 0.5 ms hold run had never run to its end.
+     - low
+     - Run once outside CI on the cheaper mixer, with its result kept.
+     - make hold-long, doc/hold_long.md

@@ -69,7 +69,7 @@ make channel   # tone recovery at typical: prints i_mv, q_mv, magnitude_mv, phas
 make test      # pytest on the I/Q extraction, the model and the transfer gain reader
 ```
 
-`make channel` draws the CDAC array, simulates the whole channel at the typical corner through `signoff sim` (about 30 CPU minutes, most of them in the mixer's refresh logic), and reads the record of tagged codes that the sequencer wrote.
+`make channel` draws the CDAC array, simulates the whole channel at the typical corner through `signoff sim` (about 4 CPU minutes), and reads the record of tagged codes that the sequencer wrote.
 
 ## Required tools
 
@@ -97,7 +97,7 @@ make test      # pytest on the I/Q extraction, the model and the transfer gain r
 | chop_en | in | 1.8 V logic | 1 selects the chopped quadrature mode, 0 the stand-alone ADC mode (every clk_i edge, chop held at 0) |
 | code[9:0], code_valid, code_q, code_chop | out | 1.8 V logic | corrected code of each conversion and its tags |
 
-A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.944061 is the transfer gain of the top-plate node, measured by `make transfer-gain` (the dac_step bench at typical on the extracted array) and kept in bulquad/transfer_gain.txt. One chopped pair is I0, Q0, I1, Q1, and the recovered parts are I = (cI0 - cI1)/2 and Q = (cQ0 - cQ1)/2 in the same units. Magnitude is hypot(I, Q) and phase is atan2(I, Q).
+A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.960403 is the transfer gain of the top-plate node, measured by `make transfer-gain` (the dac_step bench at typical on the extracted array) and kept in bulquad/transfer_gain.txt. One chopped pair is I0, Q0, I1, Q1, and the recovered parts are I = (cI0 - cI1)/2 and Q = (cQ0 - cQ1)/2 in the same units. Magnitude is hypot(I, Q) and phase is atan2(I, Q).
 
 ## Contents
 
@@ -105,10 +105,10 @@ A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.944061 is the transf
 |---|---|
 | spice/ | one subcircuit a block (iref, opamp, mixer, cdac_array, cdac_driver, preamp, strongarm) and the analog top level bulquad.spice |
 | layout/ | cdac_array.py, the klayout.db script that draws the CDAC unit array (`make layout`) and its picture doc/cdac_array.png (`make layout-png`) |
-| rtl/ | the sequencer, which is all that is synthesised |
-| benches/ | ngspice testbenches; rig.spice is the whole-channel harness shared by channel, strobe, offset and agreement, rig_gates.spice the same harness with the sequencer's gate netlist in place of Icarus for power, hold.spice the long-tracking harness of hold and hold_long; crossings.toml and long.toml add the crossing corners and the 0.5 ms hold run to the sign-off configuration; sequencer_cosim.sv is the sequencer's d_cosim wrapper, which also writes the record of tagged codes with the time of each sample and of its clock edge, and sequencer.sh runs the sequencer's Icarus testbenches |
+| rtl/ | the sequencer and its boost-refresh timer (refresh_timer.sv), which are all that is synthesised |
+| benches/ | ngspice testbenches; rig.spice is the whole-channel harness shared by channel, strobe, offset, reset and agreement, rig_gates.spice the same harness with the sequencer's gate netlist in place of Icarus for power, hold.spice the long-tracking harness of hold and hold_long, refresh_sweep.spice and refresh_sweep.control the harness and control of the three refresh benches, refresh.spice the sequencer's refresh timing in d_cosim for the benches that drive the mixer alone (refresh_cosim.sv), mixer_probe.control the mixer's nodes for the device-voltage reader (written by `python3 -m bulquad.stress --probe`); crossings.toml and long.toml add the crossing corners and the 0.5 ms hold run to the sign-off configuration; sequencer_cosim.sv is the sequencer's d_cosim wrapper, which also writes the record of tagged codes with the time of each sample and of its clock edge, and sequencer.sh runs the sequencer's Icarus testbenches |
 | bulquad/ | I/Q extraction (`python3 -m bulquad.recover`), the transfer gain with its writer, the device-voltage reader of the hold bench (`python3 -m bulquad.stress`), and the model of errors and noise (model.py) with the block runs that feed it (blocks.py) and its two command benches (model_bench.py, agreement.py) |
-| signoff/ | the locked limits, the two sign-off configurations (bulquad.toml, kind models, and cdac_array.toml, kind analog) and the list of open items |
+| signoff/ | the locked limits, the sign-off configurations (bulquad.toml and crossings.toml, kind models, cdac_array.toml, kind analog) and the list of open items; preamp, strongarm and bootswitch limits wait for their drawn blocks |
 | tests/ | pytest tests, their records in tests/cases, and planted faults in tests/faults |
 | flow/ | the sequencer's run through the stock OpenROAD flow on sky130hd (run.sh, config.mk, constraint.sdc, timing.tcl) and the converter of its synthesised netlist to a transistor-level subcircuit (gates_to_spice.py, `make sequencer-netlist`) |
 | doc/ | datasheet, design review, design notes, the crossing results (doc/crossings.md, generated), and the datasheet's plots with their script (doc/plots.py) |
@@ -120,22 +120,26 @@ A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.944061 is the transf
 | channel | whole channel, 250 kHz tone of 400 mV at 30 deg, a warm-up pair and one chopped pair | magnitude_error_pct, phase_error_deg, sample_delay_ns |
 | strobe | as channel, with 20 ns strobes on clk_i and clk_q | magnitude_error_pct, phase_error_deg, sample_delay_ns |
 | offset | whole channel at 1 us spacing with rxin held at vcm, one chopped pair, 10 mismatch samples a corner | offset_mv, and the buffer's output error in both chop states |
+| reset | whole channel with edges on clk_i and clk_q during reset, then the channel tone with its first I edge 200 ns after release, one chopped pair | magnitude_error_pct, phase_error_deg, first_edge_ns; the reader fails unless the first code is I0 and no sample comes from an edge in reset |
 | noise | .noise at 125 C of the buffer and sampler while tracking, and of the preamplifier with its latch at six common modes from 0.03 to 0.55 V, integrated from 244 Hz to 10 GHz | noise_mv, noise_50k_mv (the same from 50 kHz), sampler_mv, preamp_mv, preamp_worst_cm |
-| power | whole channel at 1 MS/s in the stand-alone mode, with the synthesised sequencer at transistor level on the PDK's standard-cell netlists in place of Icarus (benches/rig_gates.spice) | power_mw, analog_mw, sequencer_mw, conversions |
+| power | whole channel at 1 MS/s in the stand-alone mode, with the synthesised sequencer at transistor level on the PDK's standard-cell netlists in place of Icarus (benches/rig_gates.spice), two conversions; fails unless each takes 11 clk cycles | power_mw, analog_mw, sequencer_mw, conversions |
 | stability | loop gain of the buffer loaded by the tracking sampler and array | phase_margin_deg, dc_gain_db, gbw_mhz, tail_vsd_mv |
 | startup | reference with a 20 us supply ramp from 0 V | start_us, iref_ua |
 | comparator | preamplifier and latch on 4.7 pF top plates, one mismatch sample a run: the offset by bisection of clocked decisions at input common modes of 0.03, 0.15, 0.25, 0.35, 0.47 and 0.55 V, gain, bandwidth and noise at each | offset_cm030_mv to offset_cm550_mv, offset_bow_mv, gain_min, bw_min_mhz, noise_max_mv, delay_ns, kickback_uv |
-| hold | mixer with its array load: a 20 us track, then rxin steps from 0.05 to 0.95 V 20 ns before the sampling edge, against the same step after a 100 ns track | hold_error_lsb, vgs_rp_end_v, vgs_cn_end_v, max_vgs_v, max_vgd_v, max_vds_v |
+| hold | mixer with its array load: a 20 us track, then rxin steps from 0.05 to 0.95 V 20 ns before the sampling edge, against the same step after a 100 ns track | hold_error_lsb, vgs_rp_end_v, vgs_cn_end_v, the largest voltage across each pair of terminals of any mixer MOSFET and overstress_v, the largest less vdd |
 | hold_long | as hold with a 0.5 ms track (benches/long.toml, `make hold-long`, not in CI) | as hold |
 | edge_sweep | mixer with its array load at 1 MS/s, the sampling edge stepped across one clk period in 16 phases, rxin at 0.95 V | sample_error_lsb, worst_phase |
+| refresh_recharge, refresh_reboost, refresh_share | mixer with its array load and the buffer driving vcmb, rxin at 0.95 V: after three refresh periods of tracking, one track for each sampling edge, stepped every 0.5 ns within 10 ns of one refresh event (the start of recharge, its end when the spare boosts are re-boosted, the share pulse) and coarser in the gap after it, against quiet reference tracks | sample_error_lsb, the worst edge, overstress_v |
 | mixer | pass-gate on-resistance from 0.05 to 0.95 V (not a row; `make ron`) | ron_mv50 to ron_mv950, ron_spread_pct |
 | dac_step | one 16-unit step on each side of the whole top-plate node (not a row; `make transfer-gain`) | transfer_gain |
 | weights | (signoff/cdac_array.toml) bank weights of the extracted array from the capacitance of each bottom plate to its top plate | max_error_lsb, each bank's weight |
-| model | command bench (bulquad.model_bench): the block runs of the model at the corner (bank weights of the extracted array, transfer gain, Ron from 0.05 to 0.95 V, charge injection, .noise split into the parts that the chop cancels and those that it does not, comparator offset over input common mode for four fixed mismatch seeds, buffer error in both chop states), then the model | sndr_db, dr_db and their parts; writes spectrum.csv and dr_pairs.csv for the datasheet |
-| agreement | command bench (bulquad.agreement): the channel deck and the model for the same tone at the same corner | magnitude_gap_pct, both magnitudes and phases |
+| model | command bench (bulquad.model_bench): the block runs of the model at the corner (bank weights of the extracted array, transfer gain, Ron from 0.05 to 0.95 V, charge injection, .noise split into the parts that the chop cancels and those that it does not, comparator offset over input common mode for four fixed mismatch seeds, buffer error in both chop states), then the model, with the dynamic range at the edge times of tones of 250 kHz, 1 kHz, 10 Hz and 10 mHz | sndr_db, dr_db (the worst tone), dr_250khz_db to dr_10mhz_db and their parts; writes spectrum.csv, dr_tones.csv and dr_pairs.csv for the datasheet |
+| agreement | command bench (bulquad.agreement): one chopped pair of the channel tone from the first edge after reset (benches/agreement.sp) and the model for the same tone at the same corner | magnitude_gap_pct, both magnitudes and phases |
 | flow | command bench, no corners: the stock OpenROAD flow on sky130hd for the sequencer, routed, then its slack at the slow and fast corners with a 5 % derate (flow/run.sh) | setup_slack_ns, hold_slack_ns, route_violations, core_area_um2 |
-| sequencer | Icarus, no corners: the sequencer against a behavioural mixer, a CDAC of known unequal weights and an ideal comparator in both modes with square and strobed clocks, then a reset test with unknown inputs (benches/sequencer.sh) | failures, codes_checked, unknown_outputs |
+| sequencer | Icarus, no corners: the sequencer against a behavioural mixer, a CDAC of known unequal weights and an ideal comparator in both modes with square and strobed clocks, and the refresh outputs, then a reset test with sampling edges and an unknown `sampled` in reset (benches/sequencer.sh) | failures, codes_checked, unknown_outputs |
 
-The transient runs are noiseless, so the noise figure is an estimate from .noise and says so. The channel, strobe and offset readers fail unless every sample follows the rising edge of its own clock within 10 ns.
+The transient runs are noiseless, so the noise figure is an estimate from .noise and says so. The channel, strobe, offset and reset readers fail unless every sample follows the rising edge of its own clock within 10 ns.
+
+The whole-channel decks (rig.spice) run at ngspice's default tolerance and a 10 ns step limit, which gave the same codes as reltol=1e-4 at typical, and the other benches at reltol=1e-4. Every bench runs on KLU with device bypass, except the noise and comparator decks, which need the sparse solver for .noise, and the comparator and power decks, which turn bypass off. The power deck runs at reltol=3e-4, where the standard cells' flip-flops stay correct.
 
 The hold bench in CI tracks for 20 us, about 19 refresh periods. At the low-leakage corners the refresh lifts the boosted gate 40 to 90 mV above its level after a short track within that time, and a longer track may lift it further, so the 20 us run does not stand in for the 0.5 ms one. The 0.5 ms track is the same deck with a longer track (benches/hold_long.sp). It costs about 2.3 CPU hours a condition, so it runs from `make hold-long`, which writes its results to doc/hold_long.md, and not in CI. It has not yet run to its end, and signoff/pending says so.
