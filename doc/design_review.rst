@@ -156,12 +156,12 @@ The channel as signed off was read once more by a reviewer who had the specifica
      - The hold bench printed 2.43 V across drain and source of a mixer device at fast_hot, past the 0 to 1.95 V in which the SkyWater PDK's device documentation gives the 1.8 V FET models as valid.
      - medium
      - No mixer MOSFET sees more than vdd + 0.1 V across any two terminals, gate to bulk of a conducting switch excepted. The cascodes sit in their own p-wells with their source node held at vdd while tracking, the delays are set by small capacitors instead of long inverters, and the stack nodes that were kicked past the rails are gone.
-     - hold bench (project rows device_voltage_hold and device_voltage_hold_low_supply) and refresh-sweep bench (device_voltage_refresh), each at most 0.1 V
+     - hold bench (project rows device_voltage_hold and device_voltage_hold_low_supply) and the refresh-sweep benches (device_voltage_refresh_recharge, _reboost and _share), each at most 0.1 V. The hold rows are met. In the sweeps the sample latch's master stack reaches vdd + 0.119 V, which is open in signoff/pending
    * - P
      - No bench put a sampling edge at a refresh event. With the real buffer the common-mode spare's re-boost was estimated to leave about 0.2 LSB for 1 to 5 ns.
      - medium
-     - A refresh-sweep bench steps the sampling edge across one refresh period after several periods of tracking, every 0.5 ns within 10 ns of each refresh event, with the buffer driving vcmb.
-     - refresh_sweep bench, project row refresh_sample_error (0.25 LSB) at every corner
+     - Three refresh-sweep benches, one for each refresh event (the start of recharge, its end when the spares are re-boosted from rxin, the share pulse), step the sampling edge every 0.5 ns within 10 ns of the event and coarser in the gap after it, after three refresh periods of tracking, with the buffer driving vcmb. The sweeps found more than the estimate: an edge 0 to 1 ns after the start of recharge takes 0.79 LSB at typical and one after its end 0.44 LSB. The refresh itself is not yet changed, and both rows are open in signoff/pending.
+     - refresh_recharge, refresh_reboost and refresh_share benches, project rows refresh_sample_error_recharge, _reboost and _share (0.25 LSB) at every corner
    * - Q
      - The 0.5 ms hold run had never run to its end.
      - low

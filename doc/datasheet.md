@@ -173,9 +173,13 @@ Offset of the preamplifier and latch against the input common mode, one line for
 
 Spectrum of a coherent 4096-point record of a -1 dBFS tone at 489 kHz in the stand-alone mode, at the corner with the lowest SNDR (model, with parameters from block runs on the extracted array).
 
+![Dynamic range against tone frequency](dynamic_range_tones.png)
+
+Dynamic range of the I part averaged over 4096 chopped pairs against the tone frequency at each corner (model). Each tone is sampled at its own edge times, I0 at t, Q0 at t + T/4, I1 at t + T and Q1 at t + 5T/4, and its flicker noise is drawn down to the lowest bin of its own record, f/8192, which is 30.5 Hz for 250 kHz and 1.2 uHz for 10 mHz. The flicker above the sampling grid's Nyquist frequency of 2/T counts as white noise. At low tones the two halves of a pair lie far apart, so the chop no longer cancels the flicker of the comparator and the second stage, but that flicker is small against the white noise. The row's figure is the worst of the four tones.
+
 ![Dynamic range against averaged pairs](dynamic_range.png)
 
-Full scale over the rms of the I part averaged over N chopped pairs at each corner (model). The dynamic range grows by 3 dB for each doubling of N, which shows that the flicker noise left after chopping is small against the white noise.
+Full scale over the rms of the I part averaged over N chopped pairs of the worst tone at each corner (model). The dynamic range grows by 3 dB for each doubling of N, which shows that the flicker noise left after chopping is small against the white noise.
 
 ![Recovered magnitude and phase](recovery.png)
 
@@ -185,7 +189,7 @@ Magnitude and phase error of the 250 kHz, 400 mV tone at 30 deg recovered from o
 
 ![CDAC unit array](cdac_array.png)
 
-Only the CDAC unit array is drawn, by layout/cdac_array.py (klayout.db, `make layout`). Both sides' 512 units sit in one array of 32 x 32 units with a ring of dummy units. The p and n columns alternate and are mirrored, so the centroid of every bank of both sides lies at the array centre. The top plates are joined on met4 strips and the bottom plates on met3 tracks in 5 um channels between the columns, p lines leaving north and n lines south. A p+ guard ring tied to vss surrounds the array. The picture is made by `make layout-png`.
+Only the CDAC unit array is drawn, by layout/cdac_array.py (klayout.db, `make layout`). Both sides' 512 units sit in one array of 32 x 32 units with a ring of dummy units. The columns run in pairs, p n n p p n n p, and are mirrored, so the centroid of every bank of both sides lies at the array centre and a topp strip faces a topn strip across only every other channel. The top plates are joined on met4 strips and 0.4 um buses, and the bottom plates on met3 tracks in 5 um channels between the columns, p lines leaving north and n lines south. A p+ guard ring tied to vss surrounds the array. The picture is made by `make layout-png`.
 
 | Figure | Value | Source |
 |---|---|---|
@@ -211,4 +215,4 @@ The following are not covered, and signoff/pending lists each of them with its r
 - The sequencer's gate netlist is simulated without junction areas and wire loads, which the PDK's standard-cell SPICE does not carry, so its 0.018 mW reads low.
 - CI takes 6,013 s on 8 cores against a 30-minute aim.
 
-The noise figures are estimates from .noise, because transient runs in ngspice are noiseless and ngspice has no periodic noise analysis. The model draws the unchopped flicker noise down to the lowest bin of a 4096-point record (244 Hz). In a model run made outside CI with the flicker drawn down to an eighth of that frequency, the dynamic range at slow_cold fell to about 94.8 dB, which still meets the 90 dB row.
+The noise figures are estimates from .noise, because transient runs in ngspice are noiseless and ngspice has no periodic noise analysis. The noise row integrates from 244 Hz, the lowest bin of a 4096-point record at 1 MS/s, and the model draws each tone's flicker down to the lowest bin of that tone's 4096-pair record. Flicker drawn further down, below the record's lowest bin, moves the chopped offset from one record to the next. The averaged I part of an input under an LSB depends on where that offset sits within an LSB (163 to 348 uV for the buffer's 0.25 mV error over one LSB at slow_cold, model), because the noise per conversion does not dither the code steps, so such drift appears as a slow change of the residual offset. A model run outside CI with the flicker drawn to an eighth of the lowest bin at 1 us spacing gave 94.8 dB at slow_cold for that reason.

@@ -33,6 +33,17 @@ Failures met while building the first cut, each with its cause and fix.
 
 The preamplifier and latch were then redrawn for input common modes down to 0.03 V.
 
+Top-plate capacitance that does not follow the MIM corner:
+
+- The MIM neutralisation capacitors of the preamplifier moved against the array. At the low capacitor corner they cancelled less, so the input grew from 72 to 106 fF where the array shrank. Half-width pfet dummies, gate on one input and source and drain on the opposite output, replace them and follow the pair over process.
+- At W 100 um the pair's gate-source capacitance was about 110 of its 150 fF without neutralisation. The pair is W 40 um, and its input is 44 to 53 fF over the corners and common mode.
+- Dummies with their well on the pair's common source partly inverted at a low input common mode and 125 C, and the input capacitance moved by up to 20 fF over common mode. In their own well at vdd they stay off (about 5 fF of movement).
+- The narrower pair without more output capacitance ran at 130 to 180 MHz at fast_hot with 0.23 to 0.27 mV of noise. Output capacitors of 3.8 um bring slow_cold back to about 58 MHz and the fast_hot noise to 0.21 mV.
+- At fast_hot the loads make more output noise than the pair. Loads of w 6 l 3 cut it but raised the outputs to 0.51 V and left the gain at 5.2 at ff, 1.62 V and 125 C, so w 10 l 2 stays.
+- A pair of W 36 um with 24 um dummies cut the input capacitance by about 8 fF at typical but only 7 fF at fast_hot, for about 5 mV less tail headroom, so W 40 um stays.
+- The transfer gain a is 0.96037 at typical on these netlists (0.960403 after the mixer's change) and moves by -0.6 to +0.9 % over the corners and crossings, against -1.1 to +1.6 % before.
+
+
 - NMOS diode loads, even wide low-Vt ones, held the preamplifier outputs at 0.40 to 0.44 V at ff and 125 C, which left the pair about 0.13 V at an input of 0.03 V. Current-source loads whose gates are lifted by a level shift that follows the reference current bring the outputs to about 0.3 V at 125 C, and a PMOS-input latch takes them.
 - A tail of 4.5 times the reference drew 100 to 102 uA at fast_hot, because the reference gives 15.5 uA there and the mirror adds its channel-length modulation. A ratio of 4 gives at most 93 uA.
 - The wide pair's gate-drain overlap, multiplied by the gain, gave 133 to 160 fF of input capacitance. 2 x 2 um MIM neutralisation capacitors bring it to 70 to 99 fF. At 2.5 x 2.5 um they over-neutralised, and the capacitance spread from 24 to 69 fF over the corners.
@@ -65,11 +76,23 @@ The preamplifier and latch were then redrawn for input common modes down to 0.03
 - A 0.1 ns print step capped ngspice's internal step, and 20 us of the hold bench took over 12 minutes. The mixer benches use a 20 ns maximum step.
 - The bench clocked dac_step with arm held high from time zero. The latch came up set in the operating point, so the top plates never tracked and held at 0.897 V, and the transfer gain read from that run was wrong. arm now starts low for 0.2 us.
 
-Device voltages above vdd, from the hold bench (the largest Vgs, Vgd and Vds of any mixer device, printed by bulquad.stress):
+Device voltages above vdd. The first reader of the hold bench looked at Vgs, Vgd and Vds only, and the largest was 2.43 V. It now checks all six pairs of a MOSFET's terminals at every instant and prints overstress_v, the largest less the supply. Before the changes below the worst was the spare cascode XMDsrp, drain to bulk 2.74 V at fast_hot (overstress 0.76 to 0.85 V over the hold conditions).
 
-- Logic nodes overshoot the rails by 0.3 to 0.45 V at 1.98 V: share_d2 (its inverter's own channel charge), kick1 (pushed up through its kick capacitor) and the latch stack nodes xslv and wslv (kicked to -0.46 V when the clock falls while arm is low). These overshoots last a few hundred picoseconds. They have not been checked against a reliability limit of the PDK, and they stay open in signoff/pending.
-- On boosted nodes MBrp sees a Vgd of 2.28 V at fast_hot, MXs a Vgs of up to 1.92 V and the cascode MDrp a Vds of 1.99 V. A bootstrapped gate is held about vdd above the channel that it drives, so the boosted devices see vdd across their oxide in steady state, and the cascode splits vdd + vin between two devices. The excess over vdd is again a short transient.
-- The kick capacitors see up to vin + vdd (2.93 V) across the MIM dielectric.
+- The cascodes MD* and MDs* carried vin plus the boost, up to 2.74 V, across their drain junction to the substrate. Each now sits in its own p-well over deep n-well, with the well tied to its source x.
+- With the well on x, x rose above vdd through leakage and coupling from g (2.06 V at fast_hot, 1.74 V after the input step at 1.62 V). A PMOS MH* on on0b holds x at vdd while the switch tracks, and a 3 um MIM absorbs its turn-off charge.
+- A capacitor on x charged from g at the start of a track cost 30 to 50 mV of fresh boost and raised the hold error to 0.27 LSB. x is charged from vdd through MH* instead.
+- At the sampling edge at the slow corners x fell well ahead of g, and MDrp saw up to 1.94 V. The cascode is w 3 against w 1 for the pull-down.
+- With z at vdd, MGrp did not turn off once the boost exceeded vdd + |Vtp|, so the boost fed the gate discharge. MGrp is w 0.42, a wide PMOS on on0 (MZQ*) pulls z up one stage earlier, the keeper MZB* is l 0.3, and MZP and MZN are driven from on0x.
+- A late bottom-plate reset left t at vin + vdd while g reached 0, and MGrp and MCrp saw 1.82 V. The delay is asymmetric: a strong NMOS discharging a 3 um MIM for the reset, a weak PMOS for the release.
+- The l 0.5 delay inverters overshot the rails by 0.26 to 0.35 V through their own channel charge. Minimum-length inverters with MIM loads set the delays, and the first share-delay inverter is gone.
+- Floating stack nodes were kicked below vss (xslv -0.46 V, xrch, xshr and xkick -0.2 V). The refresh and kick gates are source-gated on trackb, on0b and on1b, so they have no stack node, the slave's hold device is gated by trackb, the master stack has arm at the rail, and the old latch inverter is merged into the sampled driver.
+- The l 1 kick pull-ups put 0.33 V above vdd onto kick0 and kick1, so they are l 0.15. The 1.8 um kick capacitors put 1.77 V across the transfer gate, so they are 1.2 um.
+- Releasing the spare's bottom plate early let it dip to -0.23 V. It is released two inverters late, and MGs* and MHs* are w 0.65 so that the spare gate charges in time at -40 C.
+- After these changes the spare's boost ratio fell below the main's, and the long track ended below a fresh boost. The spares are 5 um; 6.5 um gave a lower hold error but put 2.1 V across MIs*.
+- The hold error rose from 0.009 to 0.057 LSB to 0.10 to 0.16 LSB with these changes, against the 0.5 LSB row.
+- Gate to bulk of a MOSFET is not counted while its channel is inverted, that is while the gate is at least 0.7 V beyond the source or the drain toward inversion and on the inverting side of the bulk. The inversion layer, fed from source and drain, pins the surface at the channel potential plus about 2 phiF, so the oxide carries Vgs or Vgd plus about 0.1 V of work function, whatever the bulk does. The rest of Vgb drops across the depletion layer under the channel, which is in series with the source and drain junctions and held to their reverse bias, Vsb and Vdb, and all four of those are checked. A conducting bootstrapped pass device, whose gate sits at vin + vdd over a bulk at vss, therefore stays within vdd + 0.1 V on its oxide and junctions. Without inversion the oxide sees Vgb itself, so the exception holds only while the channel is on.
+- The kick capacitors still see up to vin + vdd across the MIM dielectric. The row covers MOSFETs, for which the PDK's model range is given.
+- The refresh sweeps reach the sample latch harder than the hold bench does, with 40 ns strobes and two-cycle holds, and the master stack XMPmstc reaches vdd + 0.119 V there, drain to source. It stays open in signoff/pending.
 
 ## Mixer and benches
 
@@ -88,7 +111,9 @@ Device voltages above vdd, from the hold bench (the largest Vgs, Vgd and Vds of 
 - The first extraction had capacitors to a node untied_substrate, 60 fF from each top plate and a few fF from every bottom-plate line, because nothing in the array tapped the substrate. In series through that floating node they became false couplings between nets. A p+ guard ring tied to vss through the east dummy column now carries them to vss (82 fF on topp and 78 fF on topn).
 - Vectors made in the first `ac` plot of the weight bench were not visible after the second ("RHS invalid"). The bench reads them back as ac1.NAME.
 - The wrapper first looked for errors with `grep -i error`, which matched the figure names error_p and error_n. The pattern is anchored.
-- With the extracted array the transfer gain a is 0.944 at typical and moves from 0.929 (ss or ff with the capacitors low) to 0.955 (ff, 1.62 V, 125 C, capacitors high) over the crossings (doc/crossings.md, dac_step), against the plan's -0.5 to +0.7 %. The top plates carry about 80 fF to vss and 51 fF to each other that do not follow the MIM corner, and the preamplifier's input capacitance moves with its own corner. This gives 1.66 % of magnitude error at fast_hot in the CI run against the 2 % row, and it stays open in signoff/pending as a plan target.
+- On the first extracted array the transfer gain a was 0.944 at typical and moved from 0.929 (ss or ff with the capacitors low) to 0.955 (ff, 1.62 V, 125 C, capacitors high) over the crossings (doc/crossings.md, dac_step), against the plan's -0.5 to +0.7 %. The top plates carry about 80 fF to vss and 51 fF to each other that do not follow the MIM corner, and the preamplifier's input capacitance moves with its own corner. This gave 1.66 % of magnitude error at fast_hot against the 2 % row. The preamplifier and layout changes of the comparator section and above halved that spread.
+- The top plates carried about 297 fF each that did not follow the MIM corner. The columns now run p n n p p n n p, so a topp strip faces a topn strip across only every other channel, and the topp to topn coupling fell from 50.6 to 28.5 fF. The top-plate buses are 0.4 um wide instead of 0.8 um, and the met4 band on the dummy rows starts 1.3 um into the dummy unit, about 2 um from the bus, which cut topp to vss from 82.0 to 73.7 fF. The remaining 60 fF from each top plate to the substrate is the fringe of the met4 strips, and 0.5 um strips saved only 1.3 fF.
+- Starting the dummy band 1.5 um into the unit left it 0.1 um from the dummy-column stubs (met4.2), and narrowing every bus together left the bank buses' via3 without met3 enclosure (via3.5). The band starts at 1.3 um, and only the top-plate bus is narrower.
 - LVS in this signoff release compares each bank's summed area, so it also refuses a unit moved from bank 8 to bank 9 (960 against 964 um2), although the tool notes expected it to merge parallel units within 1 %. The planted layout fault is caught by the weight row and by LVS.
 
 ## Run time
@@ -102,6 +127,13 @@ Device voltages above vdd, from the hold bench (the largest Vgs, Vgd and Vds of 
 - The offset, agreement and power decks now release reset at 0.1 us and take their first sampling edge at 0.5 us, 200 ns or more after arm rises, in place of 1.5 to 2 us. The offset record is still one chopped pair at 1 us spacing, the agreement record one chopped pair of the channel tone, and the power window two conversions.
 - The hold deck ran an operating point before its transient. With the refresh timer in d_cosim the second analysis found the Icarus simulation already run ("This VVP simulation has already run and can not be reused"), so the timer had no inputs and the refresh never fired. The deck reads t_edge as a constant vector and runs the transient alone.
 - The model bench hung with no CPU time used, because blocks.py linked the d_cosim model into the run folder for the sampler deck only, and the on-resistance deck asked for $ROOT/build/rtl/refresh.vvp. Every deck that blocks.py assembles now has its models linked.
+
+## Refresh sweep
+
+- The sweep first drove recharge and share from the sequencer's refresh timer in d_cosim, which needs the 16 MHz clock in the deck. Every clock edge forced timepoints through tracks that are otherwise quiet, and a trial of ten edges took 4.4 CPU minutes. The refresh outputs are now written as PWL sources at the times the sequencer sets them, counted from the clk edge at which arm rises, so the deck has no clock.
+- The default tolerance moved the worst sample from 0.79 to 2.13 LSB and the device-voltage figure from 0.119 to 0.431 V, and reltol=3e-4 moved single edges by up to 0.1 LSB, so the refresh decks run at reltol=1e-4. Device bypass moved the figures by 0.001 LSB and cut the time by 28 %.
+- One deck of about 136 tracks took 16 CPU minutes, past the 15 of a single run. The sweep is three decks, one for each refresh event, with 41 edges 0.5 ns apart within 10 ns of it and a few in the gap after it, about 3 to 4.5 CPU minutes each at typical.
+- A sampling edge that lands 0 to 1 ns after recharge starts, when the spare's bottom plate leaves rxin, took 0.79 LSB at typical, and one 0 to 1 ns after recharge ends, when the spares are re-boosted from rxin, 0.44 LSB, against 0.25. An edge 1 ns earlier stops the event and sees under 0.01 LSB. The share pulse costs 0.03 LSB. These misses stay in signoff/pending.
 
 ## Reset
 
