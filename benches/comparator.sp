@@ -1,7 +1,7 @@
 Comparator: preamp and StrongARM latch over the input common mode, offset by bisection
 
-* the other benches run on KLU, which has no .noise analysis, and bypass model evaluations,
-* which moved the bisected offsets by up to 20 uV
+* the other benches run on KLU, which has no .noise analysis; device bypass stays off, as in every
+* deck, since it moved the bisected offsets by up to 20 uV
 .option sparse bypass=0
 
 * supplies and bias from the reference, so the tail follows the corner

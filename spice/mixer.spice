@@ -213,8 +213,7 @@ XMCsrp ts_rp gs_rp vdd ts_rp sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0
 XMGsrp gs_rp zs_rp ts_rp ts_rp sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XMIsrp bs_rp gs_rp rxin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZPsrp zs_rp run0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMZNsrp zs_rp run0 bs_rp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMZBsrp zs_rp gs_rp bs_rp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMZNsrp zs_rp run0 bs_rp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ alone holds z at the bottom plate: a device gated by the spare gate, as in the main switch, fought the pull-up at recharge and pushed current into rxin and vcmb
 XMDsrp gs_rp vdd xs_rp xs_rp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEsrp xs_rp run0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHsrp xs_rp run0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -231,7 +230,6 @@ XMGscn gs_cn zs_cn ts_cn ts_cn sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 a
 XMIscn bs_cn gs_cn vcmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZPscn zs_cn run0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZNscn zs_cn run0 bs_cn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMZBscn zs_cn gs_cn bs_cn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDscn gs_cn vdd xs_cn xs_cn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEscn xs_cn run0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHscn xs_cn run0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -248,7 +246,6 @@ XMGsrn gs_rn zs_rn ts_rn ts_rn sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 a
 XMIsrn bs_rn gs_rn rxin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZPsrn zs_rn run1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZNsrn zs_rn run1 bs_rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMZBsrn zs_rn gs_rn bs_rn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDsrn gs_rn vdd xs_rn xs_rn sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEsrn xs_rn run1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHsrn xs_rn run1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
@@ -265,7 +262,6 @@ XMGscp gs_cp zs_cp ts_cp ts_cp sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 a
 XMIscp bs_cp gs_cp vcmb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZPscp zs_cp run1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMZNscp zs_cp run1 bs_cp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMZBscp zs_cp gs_cp bs_cp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMDscp gs_cp vdd xs_cp xs_cp sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEscp xs_cp run1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHscp xs_cp run1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88

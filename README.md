@@ -140,6 +140,6 @@ A code c stands for (c - 511.5) x 0.977 mV x a, where a = 0.960403 is the transf
 
 The transient runs are noiseless, so the noise figure is an estimate from .noise and says so. The channel, strobe, offset and reset readers fail unless every sample follows the rising edge of its own clock within 10 ns.
 
-The whole-channel decks (rig.spice) run at ngspice's default tolerance and a 10 ns step limit, which gave the same codes as reltol=1e-4 at typical, and the other benches at reltol=1e-4. Every bench runs on KLU with device bypass, except the noise and comparator decks, which need the sparse solver for .noise, and the comparator and power decks, which turn bypass off. The power deck runs at reltol=3e-4, where the standard cells' flip-flops stay correct.
+The whole-channel decks (rig.spice) run at ngspice's default tolerance and a 10 ns step limit, which gave the same codes as reltol=1e-4 at typical, and the other benches at reltol=1e-4. Every bench runs on KLU, except the noise and comparator decks, which need the sparse solver for .noise. No deck uses device bypass, which made the operating point of several decks converge to a wrong state (doc/design_notes.md, Run time). The power deck runs at reltol=3e-4, where the standard cells' flip-flops stay correct.
 
 The hold bench in CI tracks for 20 us, about 19 refresh periods. At the low-leakage corners the refresh lifts the boosted gate 40 to 90 mV above its level after a short track within that time, and a longer track may lift it further, so the 20 us run does not stand in for the 0.5 ms one. The 0.5 ms track is the same deck with a longer track (benches/hold_long.sp). It costs about 2.3 CPU hours a condition, so it runs from `make hold-long`, which writes its results to doc/hold_long.md, and not in CI. It has not yet run to its end, and signoff/pending says so.

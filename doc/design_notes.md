@@ -126,14 +126,17 @@ Device voltages above vdd. The first reader of the hold bench looked at Vgs, Vgd
 - The sequencer's standard cells at transistor level do not tolerate the default reltol. In the power bench a flip-flop of the step counter missed a transition of its D input, so a conversion took 9 clk cycles instead of 11 (9 with reltol=1e-3 and a 10 ns step limit, 12 with the trapezoidal rule swapped for gear). At reltol=3e-4 and 1e-4, and with trtol=1, every conversion took 11 cycles and the codes agreed (884 and 227). A gate-level Icarus run of the same netlist on the kit's cell models passed the sequencer bench, so the logic itself is right. The power deck runs at reltol=3e-4 (12.7 CPU minutes on a loaded machine, against 17.8 at 1e-4) and fails unless each conversion in its window takes 11 cycles.
 - The offset, agreement and power decks now release reset at 0.1 us and take their first sampling edge at 0.5 us, 200 ns or more after arm rises, in place of 1.5 to 2 us. The offset record is still one chopped pair at 1 us spacing, the agreement record one chopped pair of the channel tone, and the power window two conversions.
 - The hold deck ran an operating point before its transient. With the refresh timer in d_cosim the second analysis found the Icarus simulation already run ("This VVP simulation has already run and can not be reused"), so the timer had no inputs and the refresh never fired. The deck reads t_edge as a constant vector and runs the transient alone.
+- Device bypass, once set for every deck, made the operating point of decks with nodes that float at dc converge to a wrong state after gmin stepping. In the CI run of ed8cc7a the stability deck found 14 mA of supply current and 0.98 V on the tracking pass gate (157 uA and 2.03 V without bypass, phase margin 66.1 deg), the model's noise deck found the sampler not tracking, sndr_slow_cold came out at -37.9 dB, and residual_offset at slow_cold reached 3.28 mV (sample 6; 0.47 to 0.94 mV over the ten samples without bypass, signoff sim offset). The channel codes at typical had agreed with and without bypass, which was the only comparison made. Bypass is off in every deck.
 - The model bench hung with no CPU time used, because blocks.py linked the d_cosim model into the run folder for the sampler deck only, and the on-resistance deck asked for $ROOT/build/rtl/refresh.vvp. Every deck that blocks.py assembles now has its models linked.
 
 ## Refresh sweep
 
 - The sweep first drove recharge and share from the sequencer's refresh timer in d_cosim, which needs the 16 MHz clock in the deck. Every clock edge forced timepoints through tracks that are otherwise quiet, and a trial of ten edges took 4.4 CPU minutes. The refresh outputs are now written as PWL sources at the times the sequencer sets them, counted from the clk edge at which arm rises, so the deck has no clock.
-- The default tolerance moved the worst sample from 0.79 to 2.13 LSB and the device-voltage figure from 0.119 to 0.431 V, and reltol=3e-4 moved single edges by up to 0.1 LSB, so the refresh decks run at reltol=1e-4. Device bypass moved the figures by 0.001 LSB and cut the time by 28 %.
+- The default tolerance moved the worst sample from 0.79 to 2.13 LSB and the device-voltage figure from 0.119 to 0.431 V, and reltol=3e-4 moved single edges by up to 0.1 LSB, so the refresh decks run at reltol=1e-4. Device bypass moved the figures by 0.001 LSB and cut the time by 28 %, but it is off again, since it broke the operating point of other decks (Run time).
 - One deck of about 136 tracks took 16 CPU minutes, past the 15 of a single run. The sweep is three decks, one for each refresh event, with 41 edges 0.5 ns apart within 10 ns of it and a few in the gap after it, about 3 to 4.5 CPU minutes each at typical.
-- A sampling edge that lands 0 to 1 ns after recharge starts, when the spare's bottom plate leaves rxin, took 0.79 LSB at typical, and one 0 to 1 ns after recharge ends, when the spares are re-boosted from rxin, 0.44 LSB, against 0.25. An edge 1 ns earlier stops the event and sees under 0.01 LSB. The share pulse costs 0.03 LSB. These misses stay in signoff/pending.
+- A sampling edge that landed 0 to 1 ns after recharge started took 0.79 LSB at typical (0.70 at slow_cold). At that moment each spare's z pull-up, switched by run, fought the device that held z at the spare's bottom plate (gated by the spare gate, which was still boosted), so for about 0.2 ns current ran from vdd through both into the bottom plate and on through the still-closed pass gate into vcmb and rxin. vcmb rose by 10 mV and rang for about 30 ns through the buffer. That holding device is gone from the four spares; while they track, the z pull-down on run holds z at the bottom plate as before. The start of recharge now costs 0.06 LSB at typical, 0.10 at fast_hot and 0.03 at slow_cold (signoff sim refresh_recharge), and the hold rows stay met (device voltage 0.0895 V at fast_hot, 0.070 and 0.078 V at ff and ss with 1.62 V and 125 C).
+- An edge 0 to 1 ns after recharge ends, when the spares' bottom plates return from vss to rxin and vcmb, takes 0.51 LSB at typical, 0.62 at fast_hot and 0.32 at slow_cold (0.44 at typical before the change above), against 0.25. The bottom-plate reset is still on for about 0.1 ns after the spare gate starts to rise, and the bottom plate returns within 0.1 ns. Three attempts at typical, all on the spares' sequencing, are recorded here. (1) The reset made a nor of run and its delayed copy, so that it lets go before the spare gate rises: 0.32 LSB, but the bottom plate then floats while the gate charges from the top plate, and at ss, 1.62 V, 125 C the rp spare's z node went 0.13 V below vss (device_voltage_hold_low_supply 0.128 V against 0.1). (2) In addition, the z pull-down driven by a nand of run and its delayed copy through a slow series resistor, and the gate pull-down and the reset delayed by capacitors: 0.07 LSB at the end and 0.08 at the start of recharge, but the nand's stack node floated 0.2 V below vss and z rose 0.14 V past vdd. (3) Stackless asymmetric inverters in place of the nand, with x lifted through a long device: 0.19 LSB, then 0.88 LSB with the spare gate's pull-up node 0.46 V past vdd. None was kept, and the row stays open in signoff/pending.
+- Without device bypass the refresh sweeps also show the rp spare's transfer gate (XMXsrp) with 0.23 V over vdd from gate to source at slow_cold at the first share of the long track, on the mixer before and after the change above (0.2366 and 0.2345 V). The runs with bypass had printed 0.16 V there.
 
 ## Reset
 
