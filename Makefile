@@ -49,7 +49,7 @@ CROSSING_CHANNEL ?= ff_hot_low_supply_passives_high
 crossings: setup rtl layout
 	$(PYTHON) benches/record.py crossings --channel $(CROSSING_CHANNEL)
 
-# the hold bench with a 0.5 ms track, about 2.3 CPU hours a condition, written to doc/hold_long.md
+# the hold bench with a 0.5 ms track, about an hour of CPU a condition, written to doc/hold_long.md
 hold-long: setup layout
 	$(PYTHON) benches/record.py hold-long
 

@@ -161,6 +161,17 @@ def hold_long(args):
     return lines, reports
 
 
+def source_state() -> str:
+    """The commit that the runs simulate, read before they start, and whether its sources differ."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "layout", "rtl",
+                              "signoff"], capture_output=True, text=True, check=True).stdout.strip()
+    state = "with uncommitted changes in spice/, benches/, layout/, rtl/ or signoff/" if changed else \
+        "with spice/, benches/, layout/, rtl/ and signoff/ as committed"
+    return f"Run of commit {commit}, {state}."
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 benches/record.py", description=__doc__,
                                      formatter_class=argparse.RawDescriptionHelpFormatter)
@@ -175,7 +186,9 @@ def main(argv=None):
         parser.error("crossings needs --channel")
 
     args.out = Path("build/record") / args.plan
+    run_named = source_state()
     lines, reports = (crossings if args.plan == "crossings" else hold_long)(args)
+    lines += [run_named, ""]
     failed = 0
     for title, report in reports:
         lines += section(title, report)

@@ -145,7 +145,7 @@ The channel as signed off was read once more by a reviewer who had the specifica
    * - M
      - CI took 6,013 s of the 7,200 s in which a landing is accepted, and 665 CPU minutes. The mixer's refresh counter cost a factor of 1.7 on every whole-channel run and reltol=1e-4 another 1.6.
      - medium
-     - The refresh is counted in the sequencer (registered outputs recharge and share, counting while arm is high), and the mixer only gates them by track. The whole-channel benches run at the default tolerance with a 10 ns step limit on KLU, which gave the same codes as reltol=1e-4. The power bench runs at reltol=3e-4, where the standard cells stay correct.
+     - The refresh is counted in the sequencer (registered outputs recharge and share, counting while arm is high), and the mixer only gates them by track. The whole-channel benches run at the default tolerance with a 10 ns step limit on KLU, which gave the same codes as reltol=1e-4. The power bench runs at reltol=3e-4, where the standard cells stay correct. Device bypass, tried for every deck, broke the operating point of the stability, noise and offset decks in the CI run of ed8cc7a and is off again. The clean-clone CI run of 6335c23 took 270.7 CPU minutes, over the budget of 200, which is open in signoff/pending (ci_time); no single run took more than 12.5 CPU minutes.
      - the CPU time that .ci/run prints; the CPU time of make channel
    * - N
      - The one transfer gain measured at typical against a at ss, 1.62 V, -40 C with the passives low was estimated to give 1.83 to 2.03 % of magnitude error there, and the channel had run only at the favourable crossing.
@@ -156,14 +156,14 @@ The channel as signed off was read once more by a reviewer who had the specifica
      - The hold bench printed 2.43 V across drain and source of a mixer device at fast_hot, past the 0 to 1.95 V in which the SkyWater PDK's device documentation gives the 1.8 V FET models as valid.
      - medium
      - No mixer MOSFET sees more than vdd + 0.1 V across any two terminals, gate to bulk of a conducting switch excepted. The cascodes sit in their own p-wells with their source node held at vdd while tracking, the delays are set by small capacitors instead of long inverters, and the stack nodes that were kicked past the rails are gone.
-     - hold bench (project rows device_voltage_hold and device_voltage_hold_low_supply) and the refresh-sweep benches (device_voltage_refresh_recharge, _reboost and _share), each at most 0.1 V. The hold rows are met. In the sweeps the sample latch's master stack reaches vdd + 0.119 V, which is open in signoff/pending
+     - hold bench (project rows device_voltage_hold and device_voltage_hold_low_supply) and the refresh-sweep benches (device_voltage_refresh_recharge, _reboost and _share), each at most 0.1 V. The hold rows are met. In the sweeps the rp spare's transfer gate reaches vdd + 0.23 V at slow_cold, the share inverter vdd + 0.16 V at fast_hot and the sample latch's master stack vdd + 0.119 V at typical, which is open in signoff/pending
    * - P
      - No bench put a sampling edge at a refresh event. With the real buffer the common-mode spare's re-boost was estimated to leave about 0.2 LSB for 1 to 5 ns.
      - medium
-     - Three refresh-sweep benches, one for each refresh event (the start of recharge, its end when the spares are re-boosted from rxin, the share pulse), step the sampling edge every 0.5 ns within 10 ns of the event and coarser in the gap after it, after three refresh periods of tracking, with the buffer driving vcmb. The sweeps found more than the estimate: an edge 0 to 1 ns after the start of recharge takes 0.79 LSB at typical and one after its end 0.44 LSB. The refresh itself is not yet changed, and both rows are open in signoff/pending.
+     - Three refresh-sweep benches, one for each refresh event (the start of recharge, its end when the spares are re-boosted from rxin, the share pulse), step the sampling edge every 0.5 ns within 10 ns of the event and coarser in the gap after it, after three refresh periods of tracking, with the buffer driving vcmb. The sweeps found more than the estimate: an edge 0 to 1 ns after the start of recharge took 0.79 LSB at typical and one after its end 0.44 LSB. The start of recharge was a fight between each spare's z pull-up and the device that held z at its bottom plate, which pushed current through the still-closed spare pass gate into vcmb and rxin; that device is gone from the spares, and the start of recharge costs at most 0.10 LSB. The end of recharge, when the spares' bottom plates return from vss to their inputs, still takes 0.32 to 0.62 LSB over the corners; three changes of the spares' sequencing each pushed a device past vdd + 0.1 V, and the row is open in signoff/pending.
      - refresh_recharge, refresh_reboost and refresh_share benches, project rows refresh_sample_error_recharge, _reboost and _share (0.25 LSB) at every corner
    * - Q
      - The 0.5 ms hold run had never run to its end.
      - low
-     - Run once outside CI on the cheaper mixer, with its result kept.
+     - Run to its end outside CI on commit 6335c23, about 60 CPU minutes a condition: 0.29 LSB at fast_hot and 0.21 and 0.31 LSB at ff and ss with 1.62 V and 125 C (limit 0.5), no mixer device past vdd + 0.09 V.
      - make hold-long, doc/hold_long.md

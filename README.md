@@ -21,44 +21,57 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's own devic
 
 ## Results
 
-The table is the specification table of `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 85f2a23 (`.ci/run`, exit 0 in 6,013 s on 8 cores, with the three 0.5 ms hold runs of `make hold-long` beside it at the lowest priority). Every whole-circuit bench, and the hold, edge-sweep, noise and stability benches, simulate the extracted CDAC array with the schematics of the other blocks, which carry junction areas and estimated wire loads. The reference and comparator benches simulate schematics only. The model rows come from the numpy and scipy model, whose parameters the model bench measures at the same corner by block runs on the same netlists. The power bench simulates the synthesised sequencer at transistor level on the PDK's standard-cell netlists, which have no junction areas. The offset is read from codes, so it moves in steps of half an LSB (0.49 mV), and the bench prints the buffer's output error in both chop states beside it. signoff words every status as "on the schematic" because some blocks of each bench are schematics.
+The table is the specification table of `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 6335c23 (`.ci/run` in 4,143 s on 8 cores and 270.7 CPU minutes, with the three 0.5 ms hold runs of `make hold-long` beside it at the lowest priority). Every whole-circuit bench, and the hold, edge-sweep, refresh-sweep, noise and stability benches, simulate the extracted CDAC array with the schematics of the other blocks, which carry junction areas and estimated wire loads. The reference and comparator benches simulate schematics only. The model rows come from the numpy and scipy model, whose parameters the model bench measures at the same corner by block runs on the same netlists. The power bench simulates the synthesised sequencer at transistor level on the PDK's standard-cell netlists, which have no junction areas. The offset is read from codes, so it moves in steps of half an LSB (0.49 mV), and the bench prints the buffer's output error in both chop states beside it. signoff words every status as "on the schematic" because some blocks of each bench are schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
-| Recovered magnitude error, typical (transistors) | at most 1 | 0.31607 | % | typical | 0.31607 | 0.31607 | met on the schematic | extracted array |
-| Recovered phase error, typical (transistors) | at most 1 | 0.018361 | deg | typical | 0.018361 | 0.018361 | met on the schematic | extracted array |
-| Recovered magnitude error, every corner (transistors) | at most 2 | 1.6598 | % | fast_hot | 0.31607 | 1.6598 | met on the schematic | extracted array |
-| Recovered phase error, every corner (transistors) | at most 2 | 0.098212 | deg | slow_cold | 0.0053777 | 0.098212 | met on the schematic | extracted array |
-| Residual input offset after chopping, before trim (transistors, mismatch) | at most 2 | 0.92193 | mV | fast_hot sample 4 | 0 | 0.92193 | met on the schematic | extracted array |
-| Input-referred analog noise per conversion at 125 C (transistors, .noise estimate) | at most 0.6 | 0.31278 | mVrms | fast_hot temp=125 | 0.2725 | 0.31278 | met on the schematic | extracted array |
-| Power at 1 MS/s (transistors) | at most 1.8 | 0.41676 | mW | typical | 0.41676 | 0.41676 | met on the schematic | extracted array |
-| Common-mode buffer phase margin with its sampler and CDAC load (transistors) | at least 60 | 65.963 | deg | typical | 65.963 | 68.605 | met on the schematic | extracted array |
+| Recovered magnitude error, typical (transistors) | at most 1 | 0.21649 | % | typical | 0.21649 | 0.21649 | met on the schematic | extracted array, other blocks schematic |
+| Recovered phase error, typical (transistors) | at most 1 | 0.12152 | deg | typical | 0.12152 | 0.12152 | met on the schematic | extracted array, other blocks schematic |
+| Recovered magnitude error, every corner (transistors) | at most 2 | 0.89997 | % | slow_cold | 0.21649 | 0.89997 | met on the schematic | extracted array, other blocks schematic |
+| Recovered phase error, every corner (transistors) | at most 2 | 0.12901 | deg | slow_cold | 0.089524 | 0.12901 | met on the schematic | extracted array, other blocks schematic |
+| Residual input offset after chopping, before trim (transistors, mismatch) | at most 2 | 0.93789 | mV | typical sample 1 | 0.46895 | 0.93789 | met on the schematic | extracted array, other blocks schematic |
+| Input-referred analog noise per conversion at 125 C (transistors, .noise estimate) | at most 0.6 | 0.33001 | mVrms | fast_hot temp=125 | 0.28814 | 0.33001 | met on the schematic | extracted array, other blocks schematic |
+| Power at 1 MS/s (transistors) | at most 1.8 | 0.41976 | mW | typical | 0.41976 | 0.41976 | met on the schematic | extracted array, other blocks schematic |
+| Common-mode buffer phase margin with its sampler and CDAC load (transistors) | at least 60 | 66.063 | deg | typical | 66.063 | 68.725 | met on the schematic | extracted array, other blocks schematic |
 | Current reference start-up: time from the start of a 20 us supply ramp to 90 % of final current (transistors) | at most 30 | 17.543 | us | slow_cold | 15.155 | 17.543 | met on the schematic | schematic |
 | Current reference output current after the slow supply ramp (transistors) | at least 2 | 7.0765 | uA | slow_cold | 7.0765 | 15.496 | met on the schematic | schematic |
-| SNDR at 1 MS/s in the stand-alone mode (chop held), -1 dBFS tone near Nyquist (model) | at least 50 | 57.45 | dB | fast_hot | 57.45 | 59.344 | met on the schematic | model, from block runs on the extracted array and schematics |
-| Dynamic range: full-scale amplitude over rms noise of the I part averaged over 4096 chopped pairs (model) | at least 90 | 100.39 | dB | fast_hot | 100.39 | 102.48 | met on the schematic | model, from block runs on the extracted array and schematics |
-| SNDR stretch goal, same conditions (model) | at least 54 | 57.45 | dB | fast_hot | 57.45 | 59.344 | met on the schematic (stretch) | model, from block runs on the extracted array and schematics |
-| Dynamic range stretch goal (model) | at least 96 | 100.39 | dB | fast_hot | 100.39 | 102.48 | met on the schematic (stretch) | model, from block runs on the extracted array and schematics |
-| Model against transistors on the recovered magnitude of the 250 kHz tone | at most 1 | 0.15865 | % | slow_cold | 0.041627 | 0.15865 | met on the schematic | model and extracted array |
+| SNDR at 1 MS/s in the stand-alone mode (chop held), -1 dBFS tone near Nyquist (model) | at least 50 | 57.12 | dB | fast_hot | 57.12 | 59.2 | met on the schematic | model |
+| Dynamic range: full-scale amplitude over rms noise of the I part averaged over 4096 chopped pairs, worst tone of 10 mHz to 250 kHz (model) | at least 90 | 100.23 | dB | fast_hot | 100.23 | 101.64 | met on the schematic | model |
+| SNDR stretch goal, same conditions (model) | at least 54 | 57.12 | dB | fast_hot | 57.12 | 59.2 | met on the schematic (stretch) | model |
+| Dynamic range stretch goal, worst tone of 10 mHz to 250 kHz (model) | at least 96 | 100.23 | dB | fast_hot | 100.23 | 101.64 | met on the schematic (stretch) | model |
+| Model against transistors on the recovered magnitude of the 250 kHz tone | at most 1 | 0.1026 | % | slow_cold | 0.058044 | 0.1026 | met on the schematic | model and extracted array |
 | Sequencer self-checking bench: corrected codes off by more than 0.5 LSB, or a wrong chop order | at most 0 | 0 | count | typical | 0 | 0 | met | RTL in Icarus |
 | Distinct output codes checked by the sequencer bench | at least 1024 | 1024 | count | typical | 1024 | 1024 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | count | typical | 0 | 0 | met | RTL in Icarus |
-| Worst setup slack of the routed sequencer, slow and fast corners with a 5 % derate | at least 0 | 1.8953 | ns | typical | 1.8953 | 1.8953 | met | routed on sky130hd |
-| Worst hold slack of the routed sequencer, slow and fast corners with a 5 % derate | at least 0 | 0.1032 | ns | typical | 0.1032 | 0.1032 | met | routed on sky130hd |
+| Worst setup slack of the routed sequencer, slow and fast corners with a 5 % derate | at least 0 | 1.9253 | ns | typical | 1.9253 | 1.9253 | met | routed on sky130hd |
+| Worst hold slack of the routed sequencer, slow and fast corners with a 5 % derate | at least 0 | 0.0939 | ns | typical | 0.0939 | 0.0939 | met | routed on sky130hd |
 | Detailed-route and antenna violations of the routed sequencer | at most 0 | 0 | count | typical | 0 | 0 | met | routed on sky130hd |
 | Core area of the routed sequencer (reported) | no limit | 6277.3 | um2 | typical | 6277.3 | 6277.3 | measured (stretch) | routed on sky130hd |
-| Sample of a step 20 ns before the edge after a 20 us track, against a 100 ns track (transistors) | at most 0.5 | 0.010547 | LSB | fast_hot | 0.010547 | 0.010547 | met on the schematic | extracted array |
-| Same as hold_error at 1.62 V and 125 C (transistors) | at most 0.5 | 0.085914 | LSB | slow_cold temp=125 vdd=1.62 | 0.013517 | 0.085914 | met on the schematic | extracted array |
-| Held sample against its mean over 16 sampling-edge phases across one clk period at 1 MS/s (transistors) | at most 0.25 | 0.0044928 | LSB | typical | 0.002816 | 0.0044928 | met on the schematic | extracted array |
-| Recovered magnitude error with 20 ns strobes on clk_i and clk_q, typical (transistors) | at most 1 | 0.31607 | % | typical | 0.31607 | 0.31607 | met on the schematic | extracted array |
-| Recovered phase error with 20 ns strobes on clk_i and clk_q, typical (transistors) | at most 1 | 0.018361 | deg | typical | 0.018361 | 0.018361 | met on the schematic | extracted array |
-| Comparator offset against input common mode, largest deviation from its best straight line over 0.03 to 0.47 V (transistors, mismatch) | at most 0.49 | 0.06388 | mV | fast_hot sample 10 | 0 | 0.06388 | met on the schematic | schematic |
+| Sample of a step 20 ns before the edge after a 20 us track, against a 100 ns track (transistors) | at most 0.5 | 0.1449 | LSB | fast_hot | 0.1449 | 0.1449 | met on the schematic | extracted array, other blocks schematic |
+| Same as hold_error at 1.62 V and 125 C (transistors) | at most 0.5 | 0.14111 | LSB | slow_cold temp=125 vdd=1.62 | 0.094822 | 0.14111 | met on the schematic | extracted array, other blocks schematic |
+| Largest voltage across two terminals of any mixer MOSFET over the hold run, less vdd; gate to bulk of a conducting switch excepted (transistors) | at most 0.1 | 0.0895 | V | fast_hot | 0.0895 | 0.0895 | met on the schematic | extracted array, other blocks schematic |
+| Same as device_voltage_hold at 1.62 V and 125 C (transistors) | at most 0.1 | 0.0783 | V | slow_cold temp=125 vdd=1.62 | 0.0696 | 0.0783 | met on the schematic | extracted array, other blocks schematic |
+| Held sample against quiet tracks, sampling edge every 0.5 ns within 10 ns of the start of recharge, after several refresh periods (transistors) | at most 0.25 | 0.095676 | LSB | fast_hot | 0.033041 | 0.095676 | met on the schematic | extracted array, other blocks schematic |
+| Largest voltage across two terminals of any mixer MOSFET over the refresh sweep about the start of recharge, less vdd; gate to bulk of a conducting switch excepted (transistors) | at most 0.1 | 0.2345 | V | slow_cold | 0.0889 | 0.2345 | missed on the schematic | extracted array, other blocks schematic |
+| Held sample against quiet tracks, sampling edge every 0.5 ns within 10 ns of the end of recharge, when the spare boosts are re-boosted from rxin, after several refresh periods (transistors) | at most 0.25 | 0.6185 | LSB | fast_hot | 0.32413 | 0.6185 | missed on the schematic | extracted array, other blocks schematic |
+| Largest voltage across two terminals of any mixer MOSFET over the refresh sweep about the end of recharge, when the spare boosts are re-boosted from rxin, less vdd; gate to bulk of a conducting switch excepted (transistors) | at most 0.1 | 0.2345 | V | slow_cold | 0.1177 | 0.2345 | missed on the schematic | extracted array, other blocks schematic |
+| Held sample against quiet tracks, sampling edge every 0.5 ns within 10 ns of the share pulse, after several refresh periods (transistors) | at most 0.25 | 0.039356 | LSB | slow_cold | 0.033929 | 0.039356 | met on the schematic | extracted array, other blocks schematic |
+| Largest voltage across two terminals of any mixer MOSFET over the refresh sweep about the share pulse, less vdd; gate to bulk of a conducting switch excepted (transistors) | at most 0.1 | 0.2345 | V | slow_cold | 0.1193 | 0.2345 | missed on the schematic | extracted array, other blocks schematic |
+| Held sample against its mean over 16 sampling-edge phases across one clk period at 1 MS/s (transistors) | at most 0.25 | 0.0008512 | LSB | typical | 0.0005632 | 0.0008512 | met on the schematic | extracted array, other blocks schematic |
+| Recovered magnitude error with 20 ns strobes on clk_i and clk_q, typical (transistors) | at most 1 | 0.21649 | % | typical | 0.21649 | 0.21649 | met on the schematic | extracted array, other blocks schematic |
+| Recovered phase error with 20 ns strobes on clk_i and clk_q, typical (transistors) | at most 1 | 0.12152 | deg | typical | 0.12152 | 0.12152 | met on the schematic | extracted array, other blocks schematic |
+| Comparator offset against input common mode, largest deviation from its best straight line over 0.03 to 0.47 V (transistors, mismatch) | at most 0.49 | 0.058 | mV | fast_hot sample 10 | 0.00014827 | 0.058 | met on the schematic | schematic |
+| SNDR at 1 MS/s in the stand-alone mode, -1 dBFS tone near Nyquist, at slow_cold (model) | at least 50 | 59.2 | dB | slow_cold | 59.2 | 59.2 | met on the schematic | model |
+| Recovered magnitude error of the first chopped pair after reset, with sampling edges during reset (transistors) | at most 2 | 0.89997 | % | slow_cold | 0.21649 | 0.89997 | met on the schematic | extracted array, other blocks schematic |
+| Recovered phase error of the first chopped pair after reset, with sampling edges during reset (transistors) | at most 2 | 0.12901 | deg | slow_cold | 0.089524 | 0.12901 | met on the schematic | extracted array, other blocks schematic |
 
-After that run the input delay of cmp_p and cmp_n in flow/constraint.sdc was raised from 5 to 20 ns, the comparator's decision time at slow_cold. The flow bench alone then gave 1.886 ns of setup slack, 0.102 ns of hold slack, no violations and the same area (`signoff sim signoff/bulquad.toml flow --corner typical`); the rest of CI was not run again.
+Four rows are missed, and signoff/pending lists each with its figure: the sweep about the end of recharge (0.32 to 0.62 LSB against 0.25) and the largest device voltage in the three refresh sweeps (vdd + 0.23 V at slow_cold against vdd + 0.1 V). The planted fault rxin_boost_small, a boost capacitor of 3 um in place of 11 um on the rxin gates, was not caught by sndr_slow_cold in that run (55.6 dB against 50), so the run's verdict was SIGNOFF FAIL; signoff/pending lists that miss too, and CI then gives SIGNOFF OPEN. CI's CPU time is over the 200-minute budget, which signoff/pending lists as ci_time.
 
-The drawn array has its own configuration, signoff/cdac_array.toml, which the same CI run signed off as SIGNOFF PASS: zero DRC errors in the PDK's KLayout deck and in Magic's full rules, an LVS match, every bank weight of the extracted array within 0.085 LSB of its unit count over 10 mismatch samples at each corner (limit 0.5), an area of 35,547 um2, and the planted layout fault caught.
+The crossings configuration, signoff/crossings.toml, gave SIGNOFF PASS in the same run: 0.627 % and 0.090 deg at ss, 1.62 V, -40 C and at ff, 1.62 V, 125 C, both with resistors and capacitors at their low corner (limits 2 % and 2 deg).
 
-The verdict of the bulquad run is SIGNOFF PASS, with every row of the specification met, the stretch rows included, and the three planted faults of this configuration caught. The open items that remain are listed in signoff/pending, and doc/datasheet.md gives the figures by corner with their conditions and curves. Only SIGNOFF PASS is signed off.
+The drawn array has its own configuration, signoff/cdac_array.toml, which the same CI run signed off as SIGNOFF PASS: zero DRC errors in the PDK's KLayout deck and in Magic's full rules, an LVS match, every bank weight of the extracted array within 0.093 LSB of its unit count over 10 mismatch samples at each corner (limit 0.5), an area of 35,547 um2, and the planted layout fault caught (1.06 LSB).
+
+Only SIGNOFF PASS is signed off. The open items are listed in signoff/pending, and doc/datasheet.md gives the figures by corner with their conditions and curves.
 
 ## Quick start
 
@@ -142,4 +155,4 @@ The transient runs are noiseless, so the noise figure is an estimate from .noise
 
 The whole-channel decks (rig.spice) run at ngspice's default tolerance and a 10 ns step limit, which gave the same codes as reltol=1e-4 at typical, and the other benches at reltol=1e-4. Every bench runs on KLU, except the noise and comparator decks, which need the sparse solver for .noise. No deck uses device bypass, which made the operating point of several decks converge to a wrong state (doc/design_notes.md, Run time). The power deck runs at reltol=3e-4, where the standard cells' flip-flops stay correct.
 
-The hold bench in CI tracks for 20 us, about 19 refresh periods. At the low-leakage corners the refresh lifts the boosted gate 40 to 90 mV above its level after a short track within that time, and a longer track may lift it further, so the 20 us run does not stand in for the 0.5 ms one. The 0.5 ms track is the same deck with a longer track (benches/hold_long.sp). It costs about 2.3 CPU hours a condition, so it runs from `make hold-long`, which writes its results to doc/hold_long.md, and not in CI. It has not yet run to its end, and signoff/pending says so.
+The hold bench in CI tracks for 20 us, about 19 refresh periods. At the low-leakage corners the refresh lifts the boosted gate 40 to 90 mV above its level after a short track within that time, and a longer track may lift it further, so the 20 us run does not stand in for the 0.5 ms one. The 0.5 ms track is the same deck with a longer track (benches/hold_long.sp). It costs about an hour of CPU a condition, so it runs from `make hold-long`, which writes its results to doc/hold_long.md, and not in CI. It ran to its end on commit 6335c23 at all three conditions, each run taking about 60 CPU minutes: hold errors of 0.29 LSB at fast_hot, 0.21 LSB at ff and 0.31 LSB at ss with 1.62 V and 125 C (limit of the hold rows 0.5), and no mixer device more than vdd + 0.09 V across two terminals.

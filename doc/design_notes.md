@@ -127,6 +127,7 @@ Device voltages above vdd. The first reader of the hold bench looked at Vgs, Vgd
 - The offset, agreement and power decks now release reset at 0.1 us and take their first sampling edge at 0.5 us, 200 ns or more after arm rises, in place of 1.5 to 2 us. The offset record is still one chopped pair at 1 us spacing, the agreement record one chopped pair of the channel tone, and the power window two conversions.
 - The hold deck ran an operating point before its transient. With the refresh timer in d_cosim the second analysis found the Icarus simulation already run ("This VVP simulation has already run and can not be reused"), so the timer had no inputs and the refresh never fired. The deck reads t_edge as a constant vector and runs the transient alone.
 - Device bypass, once set for every deck, made the operating point of decks with nodes that float at dc converge to a wrong state after gmin stepping. In the CI run of ed8cc7a the stability deck found 14 mA of supply current and 0.98 V on the tracking pass gate (157 uA and 2.03 V without bypass, phase margin 66.1 deg), the model's noise deck found the sampler not tracking, sndr_slow_cold came out at -37.9 dB, and residual_offset at slow_cold reached 3.28 mV (sample 6; 0.47 to 0.94 mV over the ten samples without bypass, signoff sim offset). The channel codes at typical had agreed with and without bypass, which was the only comparison made. Bypass is off in every deck.
+- CI CPU time, as .ci/run prints it: 184.8 minutes in the landing run of ed8cc7a with bypass on, and 270.7 in a clean clone of 6335c23 with bypass off and the three 0.5 ms hold runs beside it at the lowest priority. By signoff's runs in the second: offset 64 CPU minutes (30 samples and the fault runs), the three refresh sweeps 49, comparator 17, channel 16, flow 15 (the same flow three times, since its locked row names no corners), power 12.5 in one run, edge sweep 10, reset 9.5, hold 8.7, strobe 5.5, noise 3.7; the model and agreement benches' ngspice runs were not counted separately.
 - The model bench hung with no CPU time used, because blocks.py linked the d_cosim model into the run folder for the sampler deck only, and the on-resistance deck asked for $ROOT/build/rtl/refresh.vvp. Every deck that blocks.py assembles now has its models linked.
 
 ## Refresh sweep
@@ -153,7 +154,7 @@ Device voltages above vdd. The first reader of the hold bench looked at Vgs, Vgd
 - The model draws every tone at its own edge times, I0 at t, Q0 at t + T/4, I1 at t + T and Q1 at t + 5T/4, on a quarter-period grid. A 4096-pair record lasts 8192 periods, so its lowest bin is f/8192 (30.5 Hz at 250 kHz, 1.2 uHz at 10 mHz), and the flicker above the grid's Nyquist frequency of 2/T is drawn as white noise. At low tones the pair halves lie far apart, so the chopped flicker above about 1/T is no longer cancelled. The comparator's flicker is small, and the figure moves by only 0.2 dB from 250 kHz to 10 mHz.
 - A track of 75 ms took the model's integrator billions of steps. A track longer than 200 of its largest time constants now starts that far before the edge, from the source, since nothing of its start survives.
 
-- The model's circuit fault first used a 4.5 um boost capacitor on the rxin gates, and the SNDR at slow_cold stayed at 57.4 dB. At 3 um the on-resistance spreads from 258 ohm to 2.7 kohm and the SNDR falls to 35.5 dB (55.3 dB at typical, which still passes).
+- The model's circuit fault first used a 4.5 um boost capacitor on the rxin gates, and the SNDR at slow_cold stayed at 57.4 dB. At 3 um the on-resistance spread from 258 ohm to 2.7 kohm and the SNDR fell to 35.5 dB (55.3 dB at typical, which still passes). On the mixer with the device-voltage changes (cascodes in their own wells, capacitor-set delays) the same 3 um fault gives 132 to 347 ohm at slow_cold and 55.6 dB (CI run of 6335c23), so sndr_slow_cold no longer catches it. The fault stays as planted and is listed in signoff/pending.
 
 ## Sequencer flow
 
