@@ -166,9 +166,9 @@ def source_state() -> str:
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                             check=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--", "spice", "benches", "layout", "rtl",
-                              "signoff"], capture_output=True, text=True, check=True).stdout.strip()
-    state = "with uncommitted changes in spice/, benches/, layout/, rtl/ or signoff/" if changed else \
-        "with spice/, benches/, layout/, rtl/ and signoff/ as committed"
+                              "signoff/*.toml"], capture_output=True, text=True, check=True).stdout.strip()
+    state = "with uncommitted changes in spice/, benches/, layout/, rtl/ or signoff/*.toml" if changed \
+        else "with spice/, benches/, layout/, rtl/ and signoff/*.toml as committed"
     return f"Run of commit {commit}, {state}."
 
 

@@ -21,7 +21,7 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's own devic
 
 ## Results
 
-The table is the specification table of `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 6335c23 (`.ci/run` in 4,143 s on 8 cores and 270.7 CPU minutes, with the three 0.5 ms hold runs of `make hold-long` beside it at the lowest priority). Every whole-circuit bench, and the hold, edge-sweep, refresh-sweep, noise and stability benches, simulate the extracted CDAC array with the schematics of the other blocks, which carry junction areas and estimated wire loads. The reference and comparator benches simulate schematics only. The model rows come from the numpy and scipy model, whose parameters the model bench measures at the same corner by block runs on the same netlists. The power bench simulates the synthesised sequencer at transistor level on the PDK's standard-cell netlists, which have no junction areas. The offset is read from codes, so it moves in steps of half an LSB (0.49 mV), and the bench prints the buffer's output error in both chop states beside it. signoff words every status as "on the schematic" because some blocks of each bench are schematics.
+The table is the specification table of `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 27f5cc9 (`.ci/run`, exit 0 in 1,970 s on 8 cores and 196.1 CPU minutes). An earlier clean-clone run of 6335c23, which differs in the documents, a Makefile comment, benches/record.py and signoff/pending only, gave the same figures in every row. Every whole-circuit bench, and the hold, edge-sweep, refresh-sweep, noise and stability benches, simulate the extracted CDAC array with the schematics of the other blocks, which carry junction areas and estimated wire loads. The reference and comparator benches simulate schematics only. The model rows come from the numpy and scipy model, whose parameters the model bench measures at the same corner by block runs on the same netlists. The power bench simulates the synthesised sequencer at transistor level on the PDK's standard-cell netlists, which have no junction areas. The offset is read from codes, so it moves in steps of half an LSB (0.49 mV), and the bench prints the buffer's output error in both chop states beside it. signoff words every status as "on the schematic" because some blocks of each bench are schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The table is the specification table of `signoff run signoff/bulquad.toml` as CI
 | Recovered magnitude error of the first chopped pair after reset, with sampling edges during reset (transistors) | at most 2 | 0.89997 | % | slow_cold | 0.21649 | 0.89997 | met on the schematic | extracted array, other blocks schematic |
 | Recovered phase error of the first chopped pair after reset, with sampling edges during reset (transistors) | at most 2 | 0.12901 | deg | slow_cold | 0.089524 | 0.12901 | met on the schematic | extracted array, other blocks schematic |
 
-Four rows are missed, and signoff/pending lists each with its figure: the sweep about the end of recharge (0.32 to 0.62 LSB against 0.25) and the largest device voltage in the three refresh sweeps (vdd + 0.23 V at slow_cold against vdd + 0.1 V). The planted fault rxin_boost_small, a boost capacitor of 3 um in place of 11 um on the rxin gates, was not caught by sndr_slow_cold in that run (55.6 dB against 50), so the run's verdict was SIGNOFF FAIL; signoff/pending lists that miss too, and CI then gives SIGNOFF OPEN. CI's CPU time is over the 200-minute budget, which signoff/pending lists as ci_time.
+Four rows are missed, and signoff/pending lists each with its figure: the sweep about the end of recharge (0.32 to 0.62 LSB against 0.25) and the largest device voltage in the three refresh sweeps (vdd + 0.23 V at slow_cold against vdd + 0.1 V). The planted fault rxin_boost_small, a boost capacitor of 3 um in place of 11 um on the rxin gates, is not caught by sndr_slow_cold (55.6 dB against 50). It failed the run of 6335c23; signoff/pending lists it now, and the verdict of the run of 27f5cc9 is SIGNOFF OPEN.
 
 The crossings configuration, signoff/crossings.toml, gave SIGNOFF PASS in the same run: 0.627 % and 0.090 deg at ss, 1.62 V, -40 C and at ff, 1.62 V, 125 C, both with resistors and capacitors at their low corner (limits 2 % and 2 deg).
 
@@ -82,7 +82,7 @@ make channel   # tone recovery at typical: prints i_mv, q_mv, magnitude_mv, phas
 make test      # pytest on the I/Q extraction, the model and the transfer gain reader
 ```
 
-`make channel` draws the CDAC array, simulates the whole channel at the typical corner through `signoff sim` (about 4 CPU minutes), and reads the record of tagged codes that the sequencer wrote.
+`make channel` draws the CDAC array, simulates the whole channel at the typical corner through `signoff sim` (4.7 CPU minutes and 296 s on commit 27f5cc9, with CI running beside it), and reads the record of tagged codes that the sequencer wrote.
 
 ## Required tools
 

@@ -5,7 +5,7 @@ tracks for 0.5 ms, then rxin steps from 0.05 to 0.95 V 20 ns before the sampling
 the held sample is compared with the same step after a 100 ns track. The limit of the
 project's hold rows is 0.5 LSB. CI runs the same deck with a 20 us track.
 
-Run of commit 6335c23, with spice/, benches/, layout/, rtl/ and signoff/ as committed.
+Run of commit 6335c23, with spice/, benches/, layout/, rtl/ and signoff/*.toml as committed.
 
 ## hold_long at fast_hot
 
