@@ -14,6 +14,19 @@ crossing, and every other bench ran without mismatch.
 | ff_hot_low_supply_passives_low | ff, 1.62 V, 125 C, res and cap low |
 | tt_hot_low_supply | tt, 1.62 V, 125 C, res and cap typical |
 
+The transfer gain a of each crossing, from the dac_step runs below, against the committed
+a = 0.960403 (bulquad/transfer_gain.txt). Every recovered magnitude is scaled by the
+committed a over the crossing's own, so the last column is the gain error that a alone adds.
+
+| Crossing | a | Magnitude error from a |
+|---|---|---|
+| ss_cold_passives_low | 0.95146 | +0.94 % |
+| ff_hot_low_supply_passives_high | 0.96733 | -0.72 % |
+| ff_hot_low_supply_passives_low | 0.95286 | +0.79 % |
+| tt_hot_low_supply | 0.96053 | -0.01 % |
+
+Run of commit e379bd5, with spice/, benches/, layout/, rtl/ and signoff/*.toml as committed.
+
 ## startup (iref)
 
 `signoff sim benches/crossings.toml startup --corner ss_cold_passives_low,ff_hot_low_supply_passives_high,ff_hot_low_supply_passives_low,tt_hot_low_supply --out build/record/crossings/startup -j 8`
@@ -36,14 +49,14 @@ crossing, and every other bench ran without mismatch.
 
 | Corner | Condition | Figures |
 |---|---|---|
-| ss_cold_passives_low |  | tail_vsd_mv=147.18, idd_ua=137.28, pass_gate_v=1.877, dc_gain_db=98.472, unity_hz=3.3916e+07, unity_deg=-116.92, gbw_mhz=33.916, phase_margin_deg=63.075 |
-| ff_hot_low_supply_passives_high |  | tail_vsd_mv=624.62, idd_ua=163.48, pass_gate_v=1.8752, dc_gain_db=84.808, unity_hz=1.833e+07, unity_deg=-108.06, gbw_mhz=18.33, phase_margin_deg=71.938 |
-| ff_hot_low_supply_passives_low |  | tail_vsd_mv=596.42, idd_ua=218.54, pass_gate_v=1.8752, dc_gain_db=80.089, unity_hz=2.8166e+07, unity_deg=-110.74, gbw_mhz=28.166, phase_margin_deg=69.258 |
-| tt_hot_low_supply |  | tail_vsd_mv=547.28, idd_ua=187.52, pass_gate_v=1.8761, dc_gain_db=86.69, unity_hz=2.5347e+07, unity_deg=-109.85, gbw_mhz=25.347, phase_margin_deg=70.147 |
+| ss_cold_passives_low |  | tail_vsd_mv=147.18, idd_ua=137.28, pass_gate_v=1.877, dc_gain_db=98.472, unity_hz=3.3963e+07, unity_deg=-116.83, gbw_mhz=33.963, phase_margin_deg=63.167 |
+| ff_hot_low_supply_passives_high |  | tail_vsd_mv=624.62, idd_ua=163.48, pass_gate_v=1.875, dc_gain_db=84.599, unity_hz=1.8348e+07, unity_deg=-107.98, gbw_mhz=18.348, phase_margin_deg=72.025 |
+| ff_hot_low_supply_passives_low |  | tail_vsd_mv=596.42, idd_ua=218.54, pass_gate_v=1.875, dc_gain_db=79.97, unity_hz=2.8203e+07, unity_deg=-110.63, gbw_mhz=28.203, phase_margin_deg=69.366 |
+| tt_hot_low_supply |  | tail_vsd_mv=547.28, idd_ua=187.52, pass_gate_v=1.8759, dc_gain_db=86.656, unity_hz=2.5378e+07, unity_deg=-109.76, gbw_mhz=25.378, phase_margin_deg=70.239 |
 
 | Row | Status | Figure |
 |---|---|---|
-| buffer_phase_margin | met on the schematic | 63.0754 deg (at least 60) at ss_cold_passives_low; 4 values from 63.075 to 71.938 |
+| buffer_phase_margin | met on the schematic | 63.1668 deg (at least 60) at ss_cold_passives_low; 4 values from 63.167 to 72.025 |
 
 ## mixer (mixer, on-resistance)
 
@@ -51,10 +64,10 @@ crossing, and every other bench ran without mismatch.
 
 | Corner | Condition | Figures |
 |---|---|---|
-| ss_cold_passives_low |  | ia=8.1153e-05..9.5633e-05, va=0.059563..0.95812, vt=0.069563..0.96812, ron_mv50=104.57, ron_mv150=106.86, ron_mv250=109.06, ron_mv350=111.22, ron_mv450=113.33, ron_mv550=115.4, ron_mv650=117.43, ron_mv750=119.43, ron_mv850=121.39, ron_mv950=123.22, ron_max=123.22, ron_min=104.57, ron_spread_pct=8.1904 |
-| ff_hot_low_supply_passives_high |  | ia=5.8759e-05..6.4092e-05, va=0.056411..0.95588, vt=0.066411..0.96588, ron_mv50=156.03, ron_mv150=158.41, ron_mv250=160.63, ron_mv350=162.7, ron_mv450=164.52, ron_mv550=166, ron_mv650=167.23, ron_mv750=169.06, ron_mv850=169.94, ron_mv950=170.19, ron_max=170.19, ron_min=156.03, ron_spread_pct=4.3414 |
-| ff_hot_low_supply_passives_low |  | ia=5.6482e-05..6.241e-05, va=0.056243..0.95565, vt=0.066243..0.96565, ron_mv50=160.23, ron_mv150=162.98, ron_mv250=165.55, ron_mv350=167.98, ron_mv450=170.19, ron_mv550=171.98, ron_mv650=173.35, ron_mv750=175.07, ron_mv850=176.6, ron_mv950=177.05, ron_max=177.05, ron_min=160.23, ron_spread_pct=4.9857 |
-| tt_hot_low_supply |  | ia=5.2275e-05..5.8736e-05, va=0.055874..0.95523, vt=0.065874..0.96523, ron_mv50=170.25, ron_mv150=173.36, ron_mv250=176.31, ron_mv350=179.11, ron_mv450=181.74, ron_mv550=184, ron_mv650=185.97, ron_mv750=188.34, ron_mv850=190.62, ron_mv950=191.3, ron_max=191.3, ron_min=170.25, ron_spread_pct=5.8205 |
+| ss_cold_passives_low |  | ia=8.577e-05..0.00010029, va=0.060029..0.95858, vt=0.070029..0.96858, ron_mv50=99.707, ron_mv150=101.82, ron_mv250=103.86, ron_mv350=105.81, ron_mv450=107.71, ron_mv550=109.55, ron_mv650=111.35, ron_mv750=113.11, ron_mv850=114.85, ron_mv950=116.59, ron_max=116.59, ron_min=99.707, ron_spread_pct=7.8055 |
+| ff_hot_low_supply_passives_high |  | ia=6.1308e-05..6.6788e-05, va=0.056691..0.95613, vt=0.066691..0.96613, ron_mv50=149.73, ron_mv150=152.13, ron_mv250=154.35, ron_mv350=156.46, ron_mv450=158.45, ron_mv550=160.3, ron_mv650=161.78, ron_mv750=162.69, ron_mv850=163, ron_mv950=163.11, ron_max=163.11, ron_min=149.73, ron_spread_pct=4.2785 |
+| ff_hot_low_supply_passives_low |  | ia=5.9747e-05..6.5935e-05, va=0.056606..0.95598, vt=0.066606..0.96598, ron_mv50=151.66, ron_mv150=154.39, ron_mv250=156.91, ron_mv350=159.31, ron_mv450=161.57, ron_mv550=163.66, ron_mv650=165.38, ron_mv750=166.51, ron_mv850=167.05, ron_mv950=167.37, ron_max=167.37, ron_min=151.66, ron_spread_pct=4.9234 |
+| tt_hot_low_supply |  | ia=5.4899e-05..6.1505e-05, va=0.056153..0.95549, vt=0.066153..0.96549, ron_mv50=162.59, ron_mv150=165.64, ron_mv250=168.53, ron_mv350=171.3, ron_mv450=173.97, ron_mv550=176.54, ron_mv650=178.87, ron_mv750=180.75, ron_mv850=181.61, ron_mv950=182.15, ron_max=182.15, ron_min=162.59, ron_spread_pct=5.6749 |
 
 ## hold_crossing (mixer, 20 us track)
 
@@ -62,10 +75,10 @@ crossing, and every other bench ran without mismatch.
 
 | Corner | Condition | Figures |
 |---|---|---|
-| ss_cold_passives_low |  | long_p=0.94767, long_n=0.49793, short_p=0.94774, short_n=0.49802, grp=1.5313, gcn=1.9682, vrx=0.05, vcb=0.5, long_lsb=460.52, short_lsb=460.52, hold_error_lsb=0.0049152, vgs_rp_end_v=1.4813, vgs_cn_end_v=1.4682, max_vgs_v=1.9284, max_vgd_v=1.9247, max_vds_v=2.0215 |
-| ff_hot_low_supply_passives_high |  | long_p=0.94703, long_n=0.49825, short_p=0.94708, short_n=0.49831, grp=1.5477, gcn=1.9849, vrx=0.050001, vcb=0.5, long_lsb=459.55, short_lsb=459.54, hold_error_lsb=0.0029696, vgs_rp_end_v=1.4977, vgs_cn_end_v=1.4849, max_vgs_v=1.931, max_vgd_v=1.8791, max_vds_v=2.0359 |
-| ff_hot_low_supply_passives_low |  | long_p=0.94764, long_n=0.49775, short_p=0.94769, short_n=0.49781, grp=1.5155, gcn=1.9454, vrx=0.050001, vcb=0.5, long_lsb=460.69, short_lsb=460.67, hold_error_lsb=0.013517, vgs_rp_end_v=1.4655, vgs_cn_end_v=1.4454, max_vgs_v=1.931, max_vgd_v=1.8828, max_vds_v=2.0359 |
-| tt_hot_low_supply |  | long_p=0.9472, long_n=0.4981, short_p=0.94726, short_n=0.49816, grp=1.5391, gcn=1.9732, vrx=0.05, vcb=0.5, long_lsb=459.88, short_lsb=459.88, hold_error_lsb=0.0019456, vgs_rp_end_v=1.4891, vgs_cn_end_v=1.4732, max_vgs_v=1.9239, max_vgd_v=1.8736, max_vds_v=2.0223 |
+| ss_cold_passives_low |  | long_p=0.94788, long_n=0.49832, short_p=0.94795, short_n=0.49835, grp=1.5717, gcn=1.9876, vrx=0.05, vcb=0.5, long_lsb=460.35, short_lsb=460.38, hold_error_lsb=0.033997, vgs_rp_end_v=1.5217, vgs_cn_end_v=1.4876, max_vgs_v=1.7173, max_vgd_v=1.7173, max_vds_v=1.7173, max_vgb_v=1.7167, max_vdb_v=1.7173, max_vsb_v=1.6823, overstress_v=0.0973 |
+| ff_hot_low_supply_passives_high |  | long_p=0.94694, long_n=0.49835, short_p=0.94702, short_n=0.49836, grp=1.5862, gcn=1.986, vrx=0.050011, vcb=0.50001, long_lsb=459.36, short_lsb=459.43, hold_error_lsb=0.064205, vgs_rp_end_v=1.5362, vgs_cn_end_v=1.4859, max_vgs_v=1.6898, max_vgd_v=1.6966, max_vds_v=1.6898, max_vgb_v=1.6726, max_vdb_v=1.6898, max_vsb_v=1.6543, overstress_v=0.0766 |
+| ff_hot_low_supply_passives_low |  | long_p=0.9475, long_n=0.49788, short_p=0.94759, short_n=0.49789, grp=1.5801, gcn=1.963, vrx=0.050011, vcb=0.50001, long_lsb=460.41, short_lsb=460.5, hold_error_lsb=0.094822, vgs_rp_end_v=1.5301, vgs_cn_end_v=1.463, max_vgs_v=1.6896, max_vgd_v=1.6896, max_vds_v=1.6896, max_vgb_v=1.6674, max_vdb_v=1.6896, max_vsb_v=1.6544, overstress_v=0.0696 |
+| tt_hot_low_supply |  | long_p=0.94708, long_n=0.49815, short_p=0.94716, short_n=0.49817, grp=1.5807, gcn=1.9843, vrx=0.050002, vcb=0.5, long_lsb=459.71, short_lsb=459.77, hold_error_lsb=0.059392, vgs_rp_end_v=1.5307, vgs_cn_end_v=1.4843, max_vgs_v=1.6933, max_vgd_v=1.6935, max_vds_v=1.6933, max_vgb_v=1.6848, max_vdb_v=1.6933, max_vsb_v=1.6602, overstress_v=0.0735 |
 
 ## dac_step (cdac_array and cdac_driver)
 
@@ -73,10 +86,10 @@ crossing, and every other bench ran without mismatch.
 
 | Corner | Condition | Figures |
 |---|---|---|
-| ss_cold_passives_low |  | p0=0.49802, n0=0.49775, p1=0.48317, n1=0.49742, p2=0.48285, n2=0.48257, vr=0.5, gain_p=0.92873, gain_n=0.92971, transfer_gain=0.92922 |
-| ff_hot_low_supply_passives_high |  | p0=0.49842, n0=0.49819, p1=0.48329, n1=0.49797, p2=0.48309, n2=0.48284, vr=0.5, gain_p=0.95468, gain_n=0.95537, transfer_gain=0.95502 |
-| ff_hot_low_supply_passives_low |  | p0=0.49779, n0=0.49753, p1=0.4829, n1=0.49718, p2=0.48257, n2=0.4823, vr=0.5, gain_p=0.93034, gain_n=0.93132, transfer_gain=0.93083 |
-| tt_hot_low_supply |  | p0=0.49821, n0=0.49791, p1=0.48319, n1=0.49763, p2=0.48293, n2=0.48261, vr=0.5, gain_p=0.94381, gain_n=0.94464, transfer_gain=0.94423 |
+| ss_cold_passives_low |  | p0=0.49833, n0=0.4991, p1=0.48329, n1=0.49892, p2=0.48313, n2=0.48388, vr=0.5, gain_p=0.95099, gain_n=0.95193, transfer_gain=0.95146 |
+| ff_hot_low_supply_passives_high |  | p0=0.49845, n0=0.49895, p1=0.48321, n1=0.49882, p2=0.48308, n2=0.48357, vr=0.5, gain_p=0.967, gain_n=0.96767, transfer_gain=0.96733 |
+| ff_hot_low_supply_passives_low |  | p0=0.49783, n0=0.49847, p1=0.48276, n1=0.49828, p2=0.48258, n2=0.4832, vr=0.5, gain_p=0.95238, gain_n=0.95333, transfer_gain=0.95286 |
+| tt_hot_low_supply |  | p0=0.4982, n0=0.49866, p1=0.48304, n1=0.4985, p2=0.48289, n2=0.48333, vr=0.5, gain_p=0.96014, gain_n=0.96092, transfer_gain=0.96053 |
 
 ## comparator (preamp and strongarm)
 
@@ -84,14 +97,14 @@ crossing, and every other bench ran without mismatch.
 
 | Corner | Condition | Figures |
 |---|---|---|
-| ss_cold_passives_low | mismatch | offset_cm030_mv=-0.6665..1.4233(sigma 1.14), delay_cm030_ns=1.6448..1.7596(sigma 0.0586), gain_cm030=8.7354..9.4293(sigma 0.357), bw_cm030_mhz=86.092..88.905(sigma 1.41), noise_cm030_mv=0.11824..0.12376(sigma 0.00285), cin_cm030_ff=103.62..106.2(sigma 1.39), pair_vsd_cm030_mv=493.54..512.89(sigma 9.68), offset_cm150_mv=-0.67139..1.4185(sigma 1.14), gain_cm150=8.7741..9.4769(sigma 0.361), bw_cm150_mhz=86.522..89.286(sigma 1.38), noise_cm150_mv=0.11909..0.12474(sigma 0.00292), cin_cm150_ff=102.96..105.59(sigma 1.41), offset_cm250_mv=-0.67139..1.4136(sigma 1.14), delay_cm250_ns=1.6383..1.7486(sigma 0.0561), ipre_ua=53.942..60.088(sigma 3.11), gain_cm250=8.7813..9.4892(sigma 0.364), bw_cm250_mhz=86.951..89.692(sigma 1.37), noise_cm250_mv=0.11992..0.12567(sigma 0.00297), cin_cm250_ff=102.48..105.12(sigma 1.41), offset_cm350_mv=-0.67627..1.4087(sigma 1.14), gain_cm350=8.7687..9.4796(sigma 0.366), bw_cm350_mhz=87.399..90.119(sigma 1.36), noise_cm350_mv=0.12086..0.12671(sigma 0.00303), cin_cm350_ff=101.96..104.57(sigma 1.4), offset_cm470_mv=-0.67627..1.4038(sigma 1.15), gain_cm470=8.7157..9.4242(sigma 0.365), bw_cm470_mhz=87.892..90.573(sigma 1.34), noise_cm470_mv=0.12229..0.12825(sigma 0.00309), cin_cm470_ff=101.12..103.62(sigma 1.35), offset_cm550_mv=-0.68115..1.4038(sigma 1.16) and 14 more |
-| ff_hot_low_supply_passives_high | mismatch | offset_cm030_mv=-0.69092..2.3218(sigma 1.71), delay_cm030_ns=0.6749..0.69358(sigma 0.00946), gain_cm030=6.3254..6.4064(sigma 0.042), bw_cm030_mhz=69.095..72.914(sigma 1.91), noise_cm030_mv=0.18431..0.18853(sigma 0.00219), cin_cm030_ff=80.038..80.848(sigma 0.408), pair_vsd_cm030_mv=242.25..265.03(sigma 11.4), offset_cm150_mv=-0.69092..2.2388(sigma 1.67), gain_cm150=6.5742..6.6399(sigma 0.0334), bw_cm150_mhz=68.071..72.077(sigma 2), noise_cm150_mv=0.18371..0.1876(sigma 0.00204), cin_cm150_ff=76.172..77.634(sigma 0.797), offset_cm250_mv=-0.6958..2.2046(sigma 1.65), delay_cm250_ns=0.6742..0.6922(sigma 0.00908), ipre_ua=60.058..64.895(sigma 2.43), gain_cm250=6.6839..6.7465(sigma 0.0333), bw_cm250_mhz=67.925..71.962(sigma 2.02), noise_cm250_mv=0.1839..0.18777(sigma 0.00202), cin_cm250_ff=74.697..76.323(sigma 0.87), offset_cm350_mv=-0.6958..2.1802(sigma 1.64), gain_cm350=6.7573..6.8184(sigma 0.0337), bw_cm350_mhz=68.004..72.058(sigma 2.03), noise_cm350_mv=0.18439..0.18826(sigma 0.00203), cin_cm350_ff=73.492..75.16(sigma 0.888), offset_cm470_mv=-0.70068..2.1655(sigma 1.63), gain_cm470=6.8164..6.8765(sigma 0.0344), bw_cm470_mhz=68.241..72.303(sigma 2.03), noise_cm470_mv=0.18519..0.18912(sigma 0.00206), cin_cm470_ff=72.129..73.845(sigma 0.908), offset_cm550_mv=-0.70068..2.1558(sigma 1.63) and 14 more |
-| ff_hot_low_supply_passives_low | mismatch | offset_cm030_mv=-0.64697..2.2583(sigma 1.64), delay_cm030_ns=0.6845..0.69144(sigma 0.00376), gain_cm030=6.3413..6.4628(sigma 0.0676), bw_cm030_mhz=101.42..105.93(sigma 2.26), noise_cm030_mv=0.18946..0.19364(sigma 0.00218), cin_cm030_ff=103.05..103.66(sigma 0.343), pair_vsd_cm030_mv=227.7..247.67(sigma 9.99), offset_cm150_mv=-0.65186..2.1802(sigma 1.59), gain_cm150=6.6487..6.7436(sigma 0.0508), bw_cm150_mhz=99.628..104.55(sigma 2.46), noise_cm150_mv=0.18861..0.1924(sigma 0.002), cin_cm150_ff=98.874..100.11(sigma 0.715), offset_cm250_mv=-0.65674..2.1509(sigma 1.58), delay_cm250_ns=0.6834..0.68993(sigma 0.00358), ipre_ua=80.349..86.307(sigma 3.02), gain_cm250=6.7739..6.8668(sigma 0.0485), bw_cm250_mhz=99.496..104.45(sigma 2.48), noise_cm250_mv=0.18882..0.1926(sigma 0.002), cin_cm250_ff=97.637..99.051(sigma 0.793), offset_cm350_mv=-0.65674..2.1313(sigma 1.57), gain_cm350=6.8558..6.9484(sigma 0.0477), bw_cm350_mhz=99.726..104.7(sigma 2.49), noise_cm350_mv=0.18936..0.19317(sigma 0.00202), cin_cm350_ff=96.698..98.141(sigma 0.805), offset_cm470_mv=-0.66162..2.1118(sigma 1.56), gain_cm470=6.921..7.0136(sigma 0.0473), bw_cm470_mhz=100.25..105.22(sigma 2.49), noise_cm470_mv=0.19029..0.19416(sigma 0.00205), cin_cm470_ff=95.538..96.991(sigma 0.807), offset_cm550_mv=-0.66162..2.1069(sigma 1.56) and 14 more |
-| tt_hot_low_supply | mismatch | offset_cm030_mv=-0.70068..1.9311(sigma 1.49), delay_cm030_ns=0.8114..0.82393(sigma 0.00683), gain_cm030=7.1757..7.3841(sigma 0.111), bw_cm030_mhz=72.967..75.876(sigma 1.46), noise_cm030_mv=0.17265..0.17714(sigma 0.00233), cin_cm030_ff=90.95..91.722(sigma 0.387), pair_vsd_cm030_mv=247.61..268.68(sigma 10.5), offset_cm150_mv=-0.70557..1.853(sigma 1.46), gain_cm150=7.48..7.658(sigma 0.098), bw_cm150_mhz=71.836..74.952(sigma 1.56), noise_cm150_mv=0.17203..0.17627(sigma 0.00221), cin_cm150_ff=87.098..88.4(sigma 0.736), offset_cm250_mv=-0.70557..1.8237(sigma 1.44), delay_cm250_ns=0.8113..0.82283(sigma 0.00656), ipre_ua=68.992..74.31(sigma 2.69), gain_cm250=7.615..7.7874(sigma 0.0962), bw_cm250_mhz=71.706..74.841(sigma 1.57), noise_cm250_mv=0.17224..0.17648(sigma 0.00222), cin_cm250_ff=85.722..87.176(sigma 0.803), offset_cm350_mv=-0.71045..1.7944(sigma 1.43), gain_cm350=7.7051..7.8751(sigma 0.0957), bw_cm350_mhz=71.838..74.969(sigma 1.57), noise_cm350_mv=0.17276..0.17703(sigma 0.00224), cin_cm350_ff=84.615..86.085(sigma 0.808), offset_cm470_mv=-0.70557..1.7847(sigma 1.43), gain_cm470=7.7767..7.9452(sigma 0.0956), bw_cm470_mhz=72.171..75.284(sigma 1.56), noise_cm470_mv=0.17363..0.17797(sigma 0.00227), cin_cm470_ff=83.25..84.713(sigma 0.801), offset_cm550_mv=-0.71045..1.7847(sigma 1.43) and 14 more |
+| ss_cold_passives_low | mismatch | offset_cm030_mv=-0.94483..2.2778(sigma 1.62), delay_cm030_ns=1.6316..1.7405(sigma 0.0553), gain_cm030=8.6857..9.3273(sigma 0.33), bw_cm030_mhz=91.157..93.736(sigma 1.29), noise_cm030_mv=0.13034..0.13572(sigma 0.00278), cin_cm030_ff=52.354..53.533(sigma 0.657), pair_vsd_cm030_mv=537.51..557.67(sigma 10.1), offset_cm150_mv=-0.94678..2.2681(sigma 1.62), gain_cm150=8.7286..9.3812(sigma 0.336), bw_cm150_mhz=90.74..93.255(sigma 1.26), noise_cm150_mv=0.13035..0.13583(sigma 0.00284), cin_cm150_ff=52.506..53.724(sigma 0.678), offset_cm250_mv=-0.94873..2.2622(sigma 1.61), delay_cm250_ns=1.6214..1.7361(sigma 0.0581), ipre_ua=53.821..59.949(sigma 3.1), gain_cm250=8.7379..9.3972(sigma 0.34), bw_cm250_mhz=90.491..92.96(sigma 1.24), noise_cm250_mv=0.13053..0.13609(sigma 0.00288), cin_cm250_ff=52.583..53.816(sigma 0.686), offset_cm350_mv=-0.95069..2.2602(sigma 1.62), gain_cm350=8.7241..9.3875(sigma 0.342), bw_cm350_mhz=90.289..92.712(sigma 1.21), noise_cm350_mv=0.13089..0.13653(sigma 0.00292), cin_cm350_ff=52.657..53.89(sigma 0.687), offset_cm470_mv=-0.95264..2.2583(sigma 1.62), gain_cm470=8.6449..9.3001(sigma 0.339), bw_cm470_mhz=89.968..92.297(sigma 1.17), noise_cm470_mv=0.13191..0.13761(sigma 0.00296), cin_cm470_ff=52.749..53.952(sigma 0.672), offset_cm550_mv=-0.96241..2.2641(sigma 1.63) and 14 more |
+| ff_hot_low_supply_passives_high | mismatch | offset_cm030_mv=-0.95459..3.0054(sigma 2.07), delay_cm030_ns=0.6748..0.69344(sigma 0.00947), gain_cm030=6.4095..6.471(sigma 0.0311), bw_cm030_mhz=72.567..76.472(sigma 1.95), noise_cm030_mv=0.19896..0.20291(sigma 0.00206), cin_cm030_ff=44.195..44.931(sigma 0.396), pair_vsd_cm030_mv=311.16..334.7(sigma 11.8), offset_cm150_mv=-0.95654..2.9566(sigma 2.04), gain_cm150=6.592..6.648(sigma 0.0317), bw_cm150_mhz=71.535..75.516(sigma 1.99), noise_cm150_mv=0.19782..0.20166(sigma 0.00201), cin_cm150_ff=45.939..46.679(sigma 0.407), offset_cm250_mv=-0.95459..2.9351(sigma 2.03), delay_cm250_ns=0.6744..0.69254(sigma 0.00933), ipre_ua=59.94..64.766(sigma 2.43), gain_cm250=6.6789..6.7384(sigma 0.0331), bw_cm250_mhz=71.018..75.007(sigma 1.99), noise_cm250_mv=0.19731..0.20114(sigma 0.00201), cin_cm250_ff=46.838..47.528(sigma 0.387), offset_cm350_mv=-0.95655..2.9175(sigma 2.02), gain_cm350=6.7372..6.8007(sigma 0.0343), bw_cm350_mhz=70.65..74.632(sigma 1.99), noise_cm350_mv=0.19706..0.2009(sigma 0.00202), cin_cm350_ff=47.365..48.015(sigma 0.371), offset_cm470_mv=-0.9585..2.9038(sigma 2.01), gain_cm470=6.7836..6.8504(sigma 0.0355), bw_cm470_mhz=70.33..74.284(sigma 1.98), noise_cm470_mv=0.197..0.20087(sigma 0.00203), cin_cm470_ff=47.715..48.347(sigma 0.364), offset_cm550_mv=-0.96045..2.898(sigma 2.01) and 14 more |
+| ff_hot_low_supply_passives_low | mismatch | offset_cm030_mv=-0.90576..3.0493(sigma 2.03), delay_cm030_ns=0.6854..0.69164(sigma 0.00336), gain_cm030=6.3835..6.4681(sigma 0.0461), bw_cm030_mhz=107.47..112.05(sigma 2.3), noise_cm030_mv=0.20922..0.21304(sigma 0.002), cin_cm030_ff=43.783..44.351(sigma 0.303), pair_vsd_cm030_mv=297.28..318.09(sigma 10.4), offset_cm150_mv=-0.91943..2.9966(sigma 2.01), gain_cm150=6.6041..6.6843(sigma 0.0409), bw_cm150_mhz=106.06..110.73(sigma 2.34), noise_cm150_mv=0.20786..0.21158(sigma 0.00196), cin_cm150_ff=45.939..46.615(sigma 0.366), offset_cm250_mv=-0.92139..2.9673(sigma 1.99), delay_cm250_ns=0.6835..0.69045(sigma 0.00389), ipre_ua=80.187..86.13(sigma 3.01), gain_cm250=6.7111..6.7912(sigma 0.0404), bw_cm250_mhz=105.43..110.09(sigma 2.33), noise_cm250_mv=0.20726..0.21099(sigma 0.00197), cin_cm250_ff=47.106..47.763(sigma 0.364), offset_cm350_mv=-0.92334..2.9497(sigma 1.99), gain_cm350=6.784..6.8648(sigma 0.0405), bw_cm350_mhz=104.98..109.62(sigma 2.32), noise_cm350_mv=0.20693..0.21069(sigma 0.00199), cin_cm350_ff=47.805..48.418(sigma 0.346), offset_cm470_mv=-0.92529..2.9361(sigma 1.98), gain_cm470=6.8425..6.9241(sigma 0.0409), bw_cm470_mhz=104.6..109.21(sigma 2.31), noise_cm470_mv=0.20682..0.21062(sigma 0.00202), cin_cm470_ff=48.262..48.854(sigma 0.338), offset_cm550_mv=-0.92334..2.9302(sigma 1.98) and 14 more |
+| tt_hot_low_supply | mismatch | offset_cm030_mv=-0.97412..2.6392(sigma 1.87), delay_cm030_ns=0.8113..0.82389(sigma 0.00668), gain_cm030=7.2179..7.3865(sigma 0.0919), bw_cm030_mhz=77.484..80.437(sigma 1.48), noise_cm030_mv=0.18984..0.19419(sigma 0.00226), cin_cm030_ff=44.352..44.996(sigma 0.348), pair_vsd_cm030_mv=317.48..339.39(sigma 11), offset_cm150_mv=-0.96826..2.606(sigma 1.85), gain_cm150=7.445..7.6007(sigma 0.0877), bw_cm150_mhz=76.37..79.301(sigma 1.47), noise_cm150_mv=0.18859..0.19289(sigma 0.00224), cin_cm150_ff=46.57..47.301(sigma 0.402), offset_cm250_mv=-0.97412..2.5884(sigma 1.84), delay_cm250_ns=0.8111..0.82296(sigma 0.00655), ipre_ua=68.85..74.154(sigma 2.68), gain_cm250=7.5588..7.7118(sigma 0.0874), bw_cm250_mhz=75.822..78.74(sigma 1.46), noise_cm250_mv=0.18806..0.19237(sigma 0.00225), cin_cm250_ff=47.692..48.424(sigma 0.409), offset_cm350_mv=-0.97217..2.5747(sigma 1.83), gain_cm350=7.6361..7.7883(sigma 0.0878), bw_cm350_mhz=75.433..78.332(sigma 1.45), noise_cm350_mv=0.18779..0.19214(sigma 0.00227), cin_cm350_ff=48.355..49.058(sigma 0.4), offset_cm470_mv=-0.97803..2.561(sigma 1.83), gain_cm470=7.6962..7.8502(sigma 0.0884), bw_cm470_mhz=75.098..77.973(sigma 1.44), noise_cm470_mv=0.18775..0.19215(sigma 0.0023), cin_cm470_ff=48.789..49.472(sigma 0.392), offset_cm550_mv=-0.97998..2.5552(sigma 1.83) and 14 more |
 
 | Row | Status | Figure |
 |---|---|---|
-| offset_bow | met on the schematic | 0.0312155 mV (at most 0.49) at ff_hot_low_supply_passives_low sample 1; 12 values from 0.00036905 to 0.031216 |
+| offset_bow | met on the schematic | 0.021092 mV (at most 0.49) at ff_hot_low_supply_passives_low sample 1; 12 values from 0.00014888 to 0.021092 |
 
 ## noise (buffer, sampler and preamplifier)
 
@@ -99,14 +112,14 @@ crossing, and every other bench ran without mismatch.
 
 | Corner | Condition | Figures |
 |---|---|---|
-| ss_cold_passives_low | temp=125 | noise_mv=0.28913, noise_50k_mv=0.28699, sampler_mv=0.23059, sampler_50k_mv=0.22817, preamp_mv=0.17443, preamp_50k_mv=0.17408, preamp_worst_cm=0.55, preamp_gain=8.2333 |
-| ff_hot_low_supply_passives_high | temp=125 | noise_mv=0.29568, noise_50k_mv=0.29237, sampler_mv=0.22471, sampler_50k_mv=0.22064, preamp_mv=0.19217, preamp_50k_mv=0.19182, preamp_worst_cm=0.55, preamp_gain=6.727 |
-| ff_hot_low_supply_passives_low | temp=125 | noise_mv=0.31694, noise_50k_mv=0.31385, sampler_mv=0.24807, sampler_50k_mv=0.24436, preamp_mv=0.19726, preamp_50k_mv=0.19695, preamp_worst_cm=0.55, preamp_gain=6.8352 |
-| tt_hot_low_supply | temp=125 | noise_mv=0.28834, noise_50k_mv=0.28578, sampler_mv=0.22432, sampler_50k_mv=0.22131, preamp_mv=0.18117, preamp_50k_mv=0.18081, preamp_worst_cm=0.55, preamp_gain=7.6506 |
+| ss_cold_passives_low | temp=125 | noise_mv=0.30712, noise_50k_mv=0.30505, sampler_mv=0.23917, sampler_50k_mv=0.23689, preamp_mv=0.19265, preamp_50k_mv=0.1922, preamp_worst_cm=0.03, preamp_gain=7.5137 |
+| ff_hot_low_supply_passives_high | temp=125 | noise_mv=0.30983, noise_50k_mv=0.30663, sampler_mv=0.23214, sampler_50k_mv=0.22826, preamp_mv=0.2052, preamp_50k_mv=0.20474, preamp_worst_cm=0.03, preamp_gain=6.315 |
+| ff_hot_low_supply_passives_low | temp=125 | noise_mv=0.33366, noise_50k_mv=0.3307, sampler_mv=0.25522, sampler_50k_mv=0.25167, preamp_mv=0.21493, preamp_50k_mv=0.21452, preamp_worst_cm=0.03, preamp_gain=6.299 |
+| tt_hot_low_supply | temp=125 | noise_mv=0.30427, noise_50k_mv=0.30179, sampler_mv=0.23236, sampler_50k_mv=0.22951, preamp_mv=0.19644, preamp_50k_mv=0.19597, preamp_worst_cm=0.03, preamp_gain=7.0936 |
 
 | Row | Status | Figure |
 |---|---|---|
-| input_noise | met on the schematic | 0.3169409 mVrms (at most 0.6) at ff_hot_low_supply_passives_low temp=125; 4 values from 0.28834 to 0.31694 |
+| input_noise | met on the schematic | 0.3336646 mVrms (at most 0.6) at ff_hot_low_supply_passives_low temp=125; 4 values from 0.30427 to 0.33366 |
 
 ## channel (whole channel at ff_hot_low_supply_passives_high)
 
@@ -114,13 +127,13 @@ crossing, and every other bench ran without mismatch.
 
 | Corner | Condition | Figures |
 |---|---|---|
-| ff_hot_low_supply_passives_high |  | sample_delay_ns=0.335, i_mv=197.75, q_mv=344.34, magnitude_mv=397.09, phase_deg=29.869, magnitude_error_pct=0.72802, phase_error_deg=0.13137 |
+| ff_hot_low_supply_passives_high |  | sample_delay_ns=0.309, i_mv=197.43, q_mv=344.21, magnitude_mv=396.81, phase_deg=29.837, magnitude_error_pct=0.79829, phase_error_deg=0.16273 |
 
 | Row | Status | Figure |
 |---|---|---|
-| recovery_magnitude_typical | met on the schematic | 0.728017 % (at most 1) at ff_hot_low_supply_passives_high |
-| recovery_phase_typical | met on the schematic | 0.13137 deg (at most 1) at ff_hot_low_supply_passives_high |
-| recovery_magnitude | met on the schematic | 0.728017 % (at most 2) at ff_hot_low_supply_passives_high |
-| recovery_phase | met on the schematic | 0.13137 deg (at most 2) at ff_hot_low_supply_passives_high |
+| recovery_magnitude_typical | met on the schematic | 0.798288 % (at most 1) at ff_hot_low_supply_passives_high |
+| recovery_phase_typical | met on the schematic | 0.162733 deg (at most 1) at ff_hot_low_supply_passives_high |
+| recovery_magnitude | met on the schematic | 0.798288 % (at most 2) at ff_hot_low_supply_passives_high |
+| recovery_phase | met on the schematic | 0.162733 deg (at most 2) at ff_hot_low_supply_passives_high |
 
 Runs with failures or errors: 0 of 8.
