@@ -21,7 +21,7 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's own devic
 
 ## Results
 
-The table is the specification table of `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 27f5cc9 (`.ci/run`, exit 0 in 1,970 s on 8 cores and 196.1 CPU minutes). An earlier clean-clone run of 6335c23, which differs in the documents, a Makefile comment, benches/record.py and signoff/pending only, gave the same figures in every row. Every whole-circuit bench, and the hold, edge-sweep, refresh-sweep, noise and stability benches, simulate the extracted CDAC array with the schematics of the other blocks, which carry junction areas and estimated wire loads. The reference and comparator benches simulate schematics only. The model rows come from the numpy and scipy model, whose parameters the model bench measures at the same corner by block runs on the same netlists. The power bench simulates the synthesised sequencer at transistor level on the PDK's standard-cell netlists, which have no junction areas. The offset is read from codes, so it moves in steps of half an LSB (0.49 mV), and the bench prints the buffer's output error in both chop states beside it. signoff words every status as "on the schematic" because some blocks of each bench are schematics.
+The table is the specification table of `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 27f5cc9 (`.ci/run`, exit 0 in 1,970 s on 8 cores and 196.1 CPU minutes). An earlier clean-clone run of 6335c23, which differs in the documents, a Makefile comment, benches/record.py and signoff/pending only, gave the same figures in every row, and so did the run of d7e4c46, which took 219.8 CPU minutes and 2,219 s. The CPU time thus moves by about 10 % between runs of the same decks and is not within the 200-minute budget with margin (ci_time in signoff/pending). Every whole-circuit bench, and the hold, edge-sweep, refresh-sweep, noise and stability benches, simulate the extracted CDAC array with the schematics of the other blocks, which carry junction areas and estimated wire loads. The reference and comparator benches simulate schematics only. The model rows come from the numpy and scipy model, whose parameters the model bench measures at the same corner by block runs on the same netlists. The power bench simulates the synthesised sequencer at transistor level on the PDK's standard-cell netlists, which have no junction areas. The offset is read from codes, so it moves in steps of half an LSB (0.49 mV), and the bench prints the buffer's output error in both chop states beside it. signoff words every status as "on the schematic" because some blocks of each bench are schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|

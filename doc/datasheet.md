@@ -86,7 +86,7 @@ The sampling instant is the raw clock edge through the mixer's own latch, never 
 
 ## Electrical characteristics
 
-The figures below come from `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 27f5cc9 (`.ci/run`, exit 0 in 1,970 s on 8 cores and 196.1 CPU minutes). An earlier clean-clone run of 6335c23, which differs in the documents, a Makefile comment, benches/record.py and signoff/pending only, gave the same figures in every row. Typ is the typical corner, and Min and Max are the extremes over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each. The Source column says what was simulated. "Extracted array" benches carry the extracted CDAC layout with the other analog blocks as schematics, which carry junction areas and estimated wire loads. The model takes its parameters from block runs at the same corner on the same netlists. Four rows are missed and listed in signoff/pending: the refresh sweep about the end of recharge and the device voltages of the three refresh sweeps.
+The figures below come from `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 27f5cc9 (`.ci/run`, exit 0 in 1,970 s on 8 cores and 196.1 CPU minutes). An earlier clean-clone run of 6335c23, which differs in the documents, a Makefile comment, benches/record.py and signoff/pending only, gave the same figures in every row, and so did the run of d7e4c46, which took 219.8 CPU minutes and 2,219 s. The CPU time thus moves by about 10 % between runs of the same decks and is not within the 200-minute budget with margin (ci_time in signoff/pending). Typ is the typical corner, and Min and Max are the extremes over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each. The Source column says what was simulated. "Extracted array" benches carry the extracted CDAC layout with the other analog blocks as schematics, which carry junction areas and estimated wire loads. The model takes its parameters from block runs at the same corner on the same netlists. Four rows are missed and listed in signoff/pending: the refresh sweep about the end of recharge and the device voltages of the three refresh sweeps.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -227,6 +227,7 @@ The following are not covered or not met, and signoff/pending lists each of them
 - The reference current spreads from 7.1 to 15.5 uA over the corners against a 10 uA target.
 - The sequencer's gate netlist is simulated without junction areas and wire loads, which the PDK's standard-cell SPICE does not carry, so its 0.020 mW reads low.
 - The preamplifier, the StrongARM latch and the bootstrapped switch are not drawn yet.
+- CI took 196.1 and 219.8 CPU minutes in two clean-clone runs of the same decks, against a budget of 200.
 
 The 0.5 ms tracking case of the hold bench runs from `make hold-long` and not in CI. Its run on commit 6335c23 (doc/hold_long.md) gave 0.29 LSB at fast_hot and 0.21 and 0.31 LSB at ff and ss with 1.62 V and 125 C, against the hold rows' 0.5 LSB, with no mixer device past vdd + 0.09 V.
 
