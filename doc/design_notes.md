@@ -136,7 +136,7 @@ Device voltages above vdd. The first reader of the hold bench looked at Vgs, Vgd
 - The default tolerance moved the worst sample from 0.79 to 2.13 LSB and the device-voltage figure from 0.119 to 0.431 V, and reltol=3e-4 moved single edges by up to 0.1 LSB, so the refresh decks run at reltol=1e-4. Device bypass moved the figures by 0.001 LSB and cut the time by 28 %, but it is off again, since it broke the operating point of other decks (Run time).
 - One deck of about 136 tracks took 16 CPU minutes, past the 15 of a single run. The sweep is three decks, one for each refresh event, with 41 edges 0.5 ns apart within 10 ns of it and a few in the gap after it, about 3 to 4.5 CPU minutes each at typical.
 - A sampling edge that landed 0 to 1 ns after recharge started took 0.79 LSB at typical (0.70 at slow_cold). At that moment each spare's z pull-up, switched by run, fought the device that held z at the spare's bottom plate (gated by the spare gate, which was still boosted), so for about 0.2 ns current ran from vdd through both into the bottom plate and on through the still-closed pass gate into vcmb and rxin. vcmb rose by 10 mV and rang for about 30 ns through the buffer. That holding device is gone from the four spares; while they track, the z pull-down on run holds z at the bottom plate as before. The start of recharge now costs 0.06 LSB at typical, 0.10 at fast_hot and 0.03 at slow_cold (signoff sim refresh_recharge), and the hold rows stay met (device voltage 0.0895 V at fast_hot, 0.070 and 0.078 V at ff and ss with 1.62 V and 125 C).
-- An edge 0 to 1 ns after recharge ends, when the spares' bottom plates return from vss to rxin and vcmb, takes 0.51 LSB at typical, 0.62 at fast_hot and 0.32 at slow_cold (0.44 at typical before the change above), against 0.25. The bottom-plate reset is still on for about 0.1 ns after the spare gate starts to rise, and the bottom plate returns within 0.1 ns. Three attempts at typical, all on the spares' sequencing, are recorded here. (1) The reset made a nor of run and its delayed copy, so that it lets go before the spare gate rises: 0.32 LSB, but the bottom plate then floats while the gate charges from the top plate, and at ss, 1.62 V, 125 C the rp spare's z node went 0.13 V below vss (device_voltage_hold_low_supply 0.128 V against 0.1). (2) In addition, the z pull-down driven by a nand of run and its delayed copy through a slow series resistor, and the gate pull-down and the reset delayed by capacitors: 0.07 LSB at the end and 0.08 at the start of recharge, but the nand's stack node floated 0.2 V below vss and z rose 0.14 V past vdd. (3) Stackless asymmetric inverters in place of the nand, with x lifted through a long device: 0.19 LSB, then 0.88 LSB with the spare gate's pull-up node 0.46 V past vdd. None was kept, and the row stays open in signoff/pending.
+- An edge 0 to 1 ns after recharge ends, when the spares' bottom plates return from vss to rxin and vcmb, takes 0.51 LSB at typical, 0.62 at fast_hot and 0.32 at slow_cold (0.44 at typical before the change above), against 0.25. The bottom-plate reset is still on for about 0.1 ns after the spare gate starts to rise, and the bottom plate returns within 0.1 ns. Three attempts at typical, all on the spares' sequencing, are recorded here. (1) The reset made a nor of run and its delayed copy, so that it lets go before the spare gate rises: 0.32 LSB, but the bottom plate then floats while the gate charges from the top plate, and at ss, 1.62 V, 125 C the rp spare's z node went 0.13 V below vss (device_voltage_hold_low_supply 0.128 V against 0.1). (2) In addition, the z pull-down driven by a nand of run and its delayed copy through a slow series resistor, and the gate pull-down and the reset delayed by capacitors: 0.07 LSB at the end and 0.08 at the start of recharge, but the nand's stack node floated 0.2 V below vss and z rose 0.14 V past vdd. (3) Stackless asymmetric inverters in place of the nand, with x lifted through a long device: 0.19 LSB, then 0.88 LSB with a spare's z node 0.46 V past vdd (across its pull-up, XMZPscn). None was kept, and the row stays open in signoff/pending.
 - Without device bypass the refresh sweeps also show the rp spare's transfer gate (XMXsrp) with 0.23 V over vdd from gate to source at slow_cold at the first share of the long track, on the mixer before and after the change above (0.2366 and 0.2345 V). The runs with bypass had printed 0.16 V there.
 
 ## Reset
