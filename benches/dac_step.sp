@@ -24,7 +24,7 @@ rarm armsrc arm 50
 vstepp dp5 0 pwl(0 0 1.5u 0 1.501u {vdd})
 vstepn dn5 0 pwl(0 0 2.5u 0 2.501u {vdd})
 
-xdut vdd vss rxin vcm_in vref low clk_i low arm low low low low low
+xdut vdd vss rxin vcm_in vref low clk_i low arm low low low
 + low low low low dp5 low low low low low low low low low dn5 low low low low low cmp_p cmp_n sampled bulquad
 
 .control

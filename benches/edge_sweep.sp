@@ -15,9 +15,7 @@ rcm vcmsrc vcmb 100
 vrefs vrefsrc 0 {vref}
 rref vrefsrc vref 10
 
-* clk at 16 MHz; a sampling edge every 1 us plus 62.5 ns / 16, so 16 edges walk across one clk period
-vclk clksrc 0 pulse(0 {vdd} 17n 1n 1n 30.25n 62.5n)
-rclk clksrc clk 50
+* a sampling edge every 1 us plus 62.5 ns / 16, so 16 edges walk across one clk period of the arm timing
 vclki clkisrc 0 pulse(0 {vdd} 1000n 1n 1n 200n 1003.90625n)
 rclki clkisrc clk_i 50
 vclkq clk_q 0 0
@@ -38,7 +36,7 @@ varm armsrc 0 pwl(
 + 18206.5n 0 18893n 0 18894n {vdd})
 rarm armsrc arm 50
 
-xmix vdd vss rxin vcmb topp topn clk_i clk_q arm sel_q chop recharge share sampled mixer
+xmix vdd vss rxin vcmb topp topn clk_i clk_q arm sel_q chop sampled mixer
 xdac topp topn vref vss bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cdac_array
 xdrv vdd vss vref low low low low low low low low low low low low low low low low low low low low
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cdac_driver
@@ -48,7 +46,6 @@ cpre_p topp vss 40f
 cpre_n topn vss 40f
 csampled sampled vss 5f
 
-.include refresh.spice
 
 .control
 save v(topp) v(topn)

@@ -15,19 +15,15 @@ rcm vcmsrc vcmb 100
 ctopn topn 0 4.7p
 
 * track 0.6 us of every microsecond, arm low while clk_i is high clears the sample latch
-* The track is under the ten clk cycles after which the sequencer starts a boost refresh.
 vclk clkin 0 pulse({vdd} 0 0.1u 1n 1n 0.8u 1u)
 rclk clkin clk_i 50
 varm armin 0 pulse(0 {vdd} 0.3u 1n 1n 0.65u 1u)
 rarm armin arm 50
 vclkq clk_q 0 0
-vclk16 clk16src 0 pulse(0 {vdd} 17n 1n 1n 30.25n 62.5n)
-rclk16 clk16src clk 50
-.include refresh.spice
 vsel sel_q 0 0
 vchop chop 0 0
 
-xdut vdd vss rxin vcmb topp topn clk_i clk_q arm sel_q chop recharge share sampled mixer
+xdut vdd vss rxin vcmb topp topn clk_i clk_q arm sel_q chop sampled mixer
 
 .control
 save i(vamm) v(rxin) v(topp)

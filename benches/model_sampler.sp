@@ -17,16 +17,14 @@ vchop chopsrc 0 pwl(0 0 3.02u 0 3.021u {vdd})
 rchop chopsrc chop 50
 
 * arm low for the first 0.3 us of every microsecond clears the sample latch, clk_i samples at 0.8 us
-* The track is under the ten clk cycles after which the sequencer starts a boost refresh.
 varm armsrc 0 pulse(0 {vdd} 0.3u 1n 1n 0.699u 1u)
 rarm armsrc arm 50
 vclki clkisrc 0 pulse(0 {vdd} 0.8u 1n 1n 0.1u 1u)
 rclki clkisrc clk_i 50
 vclk clksrc 0 pulse(0 {vdd} 17n 1n 1n 30.25n 62.5n)
 rclk clksrc clk 50
-.include refresh.spice
 
-xdut vdd vss rxin vcm_in vref low clk_i low arm low chop low recharge share
+xdut vdd vss rxin vcm_in vref low clk_i low arm low chop low
 + low low low low low low low low low low low low low low low low low low low low cmp_p cmp_n sampled bulquad
 
 .control

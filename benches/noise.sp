@@ -22,9 +22,9 @@ vhigh high 0 {vdd}
 * where its boost capacitor puts it in a transient run (input plus 0.85 vdd).
 rlatch high xdut.xmix.latch_b 1k noisy=0
 vboost boostsrc 0 {vcm + 0.85*vdd}
-rboostp boostsrc xdut.xmix.g_rp 10meg noisy=0
-rboostn boostsrc xdut.xmix.g_cn 10meg noisy=0
-xdut vdd vss rxin vcm_in vref low low low high low low low low low
+rboostp boostsrc xdut.xmix.xrp.g 10meg noisy=0
+rboostn boostsrc xdut.xmix.xcn.g 10meg noisy=0
+xdut vdd vss rxin vcm_in vref low low low high low low low
 + low low low low low low low low low low low low low low low low low low low low cmp_p cmp_n sampled bulquad
 
 * preamplifier alone with its latch, biased from its own reference, input common mode swept
@@ -41,7 +41,7 @@ rpip pipsrc pip 1
 .control
 save all
 op
-print v(xdut.topp) v(xdut.topn) v(xdut.xmix.g_rp) v(xdut.xmix.g_cn) v(xdut.vcmb) v(sampled)
+print v(xdut.topp) v(xdut.topn) v(xdut.xmix.xrp.g) v(xdut.xmix.xcn.g) v(xdut.vcmb) v(sampled)
 let tracking_error = abs(v(xdut.topp) - v(xdut.vcmb)) + abs(v(xdut.topn) - v(xdut.vcmb))
 if tracking_error gt 0.01
   echo "error: the sampler is not tracking in the operating point"

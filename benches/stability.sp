@@ -36,13 +36,13 @@ vrefs vrefsrc 0 {vref}
 rref vrefsrc vref 10
 vrx rxsrc 0 {vcm}
 rrx rxsrc rxin 100
-xmix vdd vss rxin out topp topn low low high low chop low low sampled mixer
+xmix vdd vss rxin out topp topn low low high low chop sampled mixer
 xdac topp topn vref vss bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cdac_array
 xdrv vdd vss vref low low low low low low low low low low low low low low low low low low low low
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 cdac_driver
 
 vboost boostsrc 0 {vcm + 0.85 * vdd}
-rboost boostsrc xmix.g_cp 10meg
+rboost boostsrc xmix.xcp.g 10meg
 
 * The sample latch has no reset at dc, so 1 kohm holds it clear and the switch tracks.
 rlatch high xmix.latch_b 1k
@@ -52,11 +52,11 @@ cwire out vss 60f
 cpre topp vss 40f
 
 .control
-save v(vdd) v(out) v(inn) v(xbuf.cs) i(vamp) v(xmix.g_cp)
+save v(vdd) v(out) v(inn) v(xbuf.cs) i(vamp) v(xmix.xcp.g)
 op
 let tail_vsd_mv = (v(vdd) - v(xbuf.cs)) * 1000
 let idd_ua = i(vamp) * 1e6
-let pass_gate_v = v(xmix.g_cp)
+let pass_gate_v = v(xmix.xcp.g)
 print tail_vsd_mv idd_ua pass_gate_v
 
 ac dec 40 10 2g

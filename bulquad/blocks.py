@@ -16,7 +16,7 @@ from . import model
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 SPICE = ROOT / "spice"
-CELLS = ("iref", "opamp", "mixer", "cdac_array", "cdac_driver", "preamp", "strongarm")
+CELLS = ("iref", "opamp", "bootswitch", "cdac_array", "cdac_driver", "preamp", "strongarm")
 
 COMPARATOR_SEEDS = (11, 12, 13, 14)
 COMPARATOR_LEVELS = (0.03, 0.15, 0.25, 0.35, 0.47, 0.55)
@@ -68,20 +68,11 @@ class Setup:
 
 # deck assembly
 
-def top_level() -> list[str]:
-    """spice/bulquad.spice without its includes of the listed cells."""
-    lines = []
-    for line in (SPICE / "bulquad.spice").read_text().splitlines():
-        found = re.match(r"(?i)\s*\.include\s+(\S+)", line)
-        if found:
-            if Path(found[1]).stem not in CELLS:
-                raise SimulationError(f"spice/bulquad.spice includes {found[1]}, which is no listed cell")
-            continue
-        lines.append(line)
-    return lines
-
-
-def _body(path: Path) -> list[str]:
+def _body(path: Path, placed: set[Path] | None = None) -> list[str]:
+    """A file's lines with its includes placed: listed cells dropped, since the corner's netlist
+    holds them, and the levels above them (spice/mixer.spice, spice/bulquad.spice) and bench
+    files inlined once each."""
+    placed = set() if placed is None else placed
     lines = []
     for line in path.read_text().splitlines():
         found = re.match(r"(?i)\s*\.include\s+(\S+)", line)
@@ -89,14 +80,13 @@ def _body(path: Path) -> list[str]:
             lines.append(line)
             continue
         target = (path.parent / found[1]).resolve()
-        if target == (SPICE / "bulquad.spice").resolve():
-            lines += top_level()
-        elif target.parent == SPICE.resolve() and target.stem in CELLS:
+        if target.parent == SPICE.resolve() and target.stem in CELLS:
             continue
-        elif target.parent == BENCHES.resolve() and target.is_file():
-            lines += _body(target)
-        else:
+        if target.parent not in (SPICE.resolve(), BENCHES.resolve()) or not target.is_file():
             raise SimulationError(f"{path}: cannot place the include of {found[1]}")
+        if target not in placed:
+            placed.add(target)
+            lines += _body(target, placed)
     return lines
 
 
