@@ -6,7 +6,7 @@ COSIM_SOURCES := benches/sequencer_cosim.sv
 CHANNEL_RUN := build/signoff/bulquad.sim.channel/spec/channel/typical
 DAC_STEP_LOG := build/signoff/bulquad.sim.dac_step/spec/dac_step/typical/run.log
 
-.PHONY: setup rtl channel test transfer-gain ron crossings hold-long
+.PHONY: setup rtl channel test transfer-gain ron crossings
 
 setup: build/setup.stamp
 
@@ -48,10 +48,6 @@ ron:
 CROSSING_CHANNEL ?= ff_hot_low_supply_passives_high
 crossings: setup rtl layout
 	$(PYTHON) benches/record.py crossings --channel $(CROSSING_CHANNEL)
-
-# the hold bench with a 0.5 ms track, about an hour of CPU a condition, written to doc/hold_long.md
-hold-long: setup layout
-	$(PYTHON) benches/record.py hold-long
 
 # drawn cdac array; the script needs the klayout module of $(PYTHON_EXE)
 PYTHON_EXE ?= python3

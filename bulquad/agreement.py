@@ -24,7 +24,9 @@ def transistors(setup: blocks.Setup) -> iq.Pair:
     blocks.run("channel", text, setup)
     samples = iq.read_record(codes)
     iq.check_sample_times(samples, EDGE_WINDOW_NS, str(codes))
-    return iq.find_pairs(samples, str(codes))[-1]
+    pair = iq.find_pairs(samples, str(codes))[-1]
+    iq.check_timed([pair], str(codes))
+    return pair
 
 
 def main(argv=None) -> int:

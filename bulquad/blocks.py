@@ -68,7 +68,7 @@ class Setup:
 
 # deck assembly
 
-def _body(path: Path, placed: set[Path] | None = None) -> list[str]:
+def expand(path: Path, placed: set[Path] | None = None) -> list[str]:
     """A file's lines with its includes placed: listed cells dropped, since the corner's netlist
     holds them, and the levels above them (spice/mixer.spice, spice/bulquad.spice) and bench
     files inlined once each."""
@@ -86,7 +86,7 @@ def _body(path: Path, placed: set[Path] | None = None) -> list[str]:
             raise SimulationError(f"{path}: cannot place the include of {found[1]}")
         if target not in placed:
             placed.add(target)
-            lines += _body(target, placed)
+            lines += expand(target, placed)
     return lines
 
 
@@ -95,7 +95,7 @@ def assemble(deck: Path, setup: Setup, header: Path | None = None, control: Path
 
     With control, the deck's own control section and end are replaced by that file.
     """
-    lines = _body(deck)
+    lines = expand(deck)
     title, body = lines[0], lines[1:]
     if control is not None:
         cut = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), None)

@@ -28,6 +28,8 @@ class Sample:
     line: int = 0
     sample_ns: float | None = None
     edge_ns: float | None = None
+    untimed: int | None = None
+    track_ns: float | None = None
 
 
 @dataclass(frozen=True)
@@ -115,10 +117,12 @@ def _time(field: str, name: str, where: str) -> float:
 
 
 def parse_record(lines, source: str = "record") -> list[Sample]:
-    """Parse `<time_ns> <code> <q> <chop> [<sample_ns> <edge_ns>]` lines into samples.
+    """Parse `<time_ns> <code> <q> <chop> [<sample_ns> <edge_ns> [<untimed> <track_start_ns>]]`
+    lines into samples.
 
-    sample_ns is when the mixer's sample latch set, and edge_ns the last rising edge
-    of the clock named by the q tag before it (-1 when there was none).
+    sample_ns is when the mixer's sample latch set, edge_ns the last rising edge of the
+    clock named by the q tag before it (-1 when there was none), untimed the sequencer's
+    tag and track_start_ns the last rise of arm before the sample.
     """
     samples: list[Sample] = []
     widths = set()
@@ -128,12 +132,13 @@ def parse_record(lines, source: str = "record") -> list[Sample]:
             continue
         where = f"{source}: line {number}"
         fields = line.split()
-        if len(fields) not in (4, 6):
-            raise ValueError(f"{where}: expected '<time_ns> <code> <q> <chop>'"
-                             f" and optionally '<sample_ns> <edge_ns>', got {raw.rstrip()!r}")
+        if len(fields) not in (4, 6, 8):
+            raise ValueError(f"{where}: expected '<time_ns> <code> <q> <chop>', optionally"
+                             f" '<sample_ns> <edge_ns>' and then '<untimed> <track_start_ns>',"
+                             f" got {raw.rstrip()!r}")
         widths.add(len(fields))
         if len(widths) > 1:
-            raise ValueError(f"{where}: the record mixes lines with and without sample times")
+            raise ValueError(f"{where}: the record mixes lines of {sorted(widths)} fields")
 
         time_ns = _time(fields[0], "time", where)
 
@@ -144,7 +149,8 @@ def parse_record(lines, source: str = "record") -> list[Sample]:
             raise ValueError(f"{where}: code {code} is outside 0 to {CODE_MAX}")
 
         tags = []
-        for name, field in (("q", fields[2]), ("chop", fields[3])):
+        names = (("q", 2), ("chop", 3), ("untimed", 6))
+        for name, field in ((name, fields[index]) for name, index in names if index < len(fields)):
             if field not in ("0", "1"):
                 raise ValueError(f"{where}: {name} tag must be 0 or 1, got {field!r}")
             tags.append(int(field))
@@ -153,12 +159,20 @@ def parse_record(lines, source: str = "record") -> list[Sample]:
             raise ValueError(
                 f"{where}: time {time_ns} ns goes back from {samples[-1].time_ns} ns")
 
-        sample_ns = edge_ns = None
-        if len(fields) == 6:
+        sample_ns = edge_ns = untimed = track_ns = None
+        if len(fields) >= 6:
             sample_ns = _time(fields[4], "sample time", where)
             edge_ns = _time(fields[5], "edge time", where)
+        if len(fields) == 8:
+            untimed = tags[2]
+            start_ns = _time(fields[7], "track start", where)
+            if not 0.0 <= start_ns <= sample_ns:
+                raise ValueError(f"{where}: track start {start_ns} ns is not before the sample at"
+                                 f" {sample_ns} ns")
+            track_ns = sample_ns - start_ns
 
-        samples.append(Sample(time_ns, code, tags[0], tags[1], number, sample_ns, edge_ns))
+        samples.append(Sample(time_ns, code, tags[0], tags[1], number, sample_ns, edge_ns, untimed,
+                              track_ns))
     return samples
 
 
@@ -207,6 +221,35 @@ def check_release(samples: list[Sample], release_ns: float, source: str = "recor
             raise ValueError(f"{source}: line {sample.line}: sample from an edge at {sample.edge_ns} ns,"
                              f" before the release at {release_ns} ns")
     return first.edge_ns
+
+
+def check_timed(pairs: list[Pair], source: str = "record") -> None:
+    """Refuse a pair that holds an untimed sample, or a record that carries no untimed tags."""
+    for pair in pairs:
+        for sample in (pair.i0, pair.q0, pair.i1, pair.q1):
+            if sample.untimed is None:
+                raise ValueError(f"{source}: line {sample.line}: the record has no untimed tags")
+            if sample.untimed:
+                raise ValueError(f"{source}: line {sample.line}: the sample is tagged untimed,"
+                                 f" so its pair must be discarded")
+
+
+def check_tracks(pairs: list[Pair], shortest_ns: float, longest_ns: float,
+                 source: str = "record") -> list[float]:
+    """Check that every track of the pairs lasted from shortest_ns to longest_ns.
+
+    Returns the track lengths in ns, in record order.
+    """
+    tracks = []
+    for pair in pairs:
+        for sample in (pair.i0, pair.q0, pair.i1, pair.q1):
+            if sample.track_ns is None:
+                raise ValueError(f"{source}: line {sample.line}: the record has no track start")
+            if not shortest_ns <= sample.track_ns <= longest_ns:
+                raise ValueError(f"{source}: line {sample.line}: track of {sample.track_ns:.3f} ns,"
+                                 f" outside {shortest_ns} to {longest_ns} ns")
+            tracks.append(sample.track_ns)
+    return tracks
 
 
 def read_record(path: str | Path) -> list[Sample]:

@@ -3,12 +3,15 @@ import sys
 
 from . import iq
 
+# two cycles of the 16 MHz clk, the shortest track that the sequencer leaves untagged
+SHORTEST_TRACK_NS = 125.0
+
 
 def build_parser() -> argparse.ArgumentParser:
     parser = argparse.ArgumentParser(
         prog="python3 -m bulquad.recover",
         description="Recover the I and Q parts of the tone from a record of tagged codes.")
-    parser.add_argument("record", help="record of '<time_ns> <code> <q> <chop>' lines")
+    parser.add_argument("record", help="record of '<time_ns> <code> <q> <chop> ...' lines")
     parser.add_argument("--magnitude", type=float, metavar="V",
                         help="expected tone amplitude in volts")
     parser.add_argument("--phase", type=float, metavar="DEG",
@@ -21,6 +24,11 @@ def build_parser() -> argparse.ArgumentParser:
                         help="report the residual offset of a record taken at the common mode")
     parser.add_argument("--edge-window", type=float, metavar="NS",
                         help="fail unless every sample follows its own clock edge within NS")
+    parser.add_argument("--timed", action="store_true",
+                        help="fail if a sample of the pairs used is tagged untimed")
+    parser.add_argument("--window", type=float, metavar="NS",
+                        help="print each track of the pairs used and fail unless it lasted from two clk"
+                             " cycles to NS")
     parser.add_argument("--release", type=float, metavar="NS",
                         help="reset release: fail unless the first code is I0 and no sample comes from an"
                              " edge before NS")
@@ -38,6 +46,13 @@ def report(args) -> list[str]:
     if args.release is not None:
         first = iq.check_release(samples, args.release, args.record)
         timing.append(f"first_edge_ns = {first:.6g}")
+    if args.timed:
+        iq.check_timed(pairs, args.record)
+    if args.window is not None:
+        tracks = iq.check_tracks(pairs, SHORTEST_TRACK_NS, args.window, args.record)
+        names = [f"track_{name}_ns" for _ in pairs for name in ("i0", "q0", "i1", "q1")]
+        timing += [f"{name} = {track:.6g}" for name, track in zip(names, tracks)]
+        timing.append(f"longest_track_ns = {max(tracks):.6g}")
 
     if args.offset:
         residual = iq.offset(pairs, gain)
@@ -68,6 +83,8 @@ def main(argv=None) -> int:
         parser.error("--offset takes no expected tone")
     if args.edge_window is not None and not args.edge_window > 0:
         parser.error("--edge-window must be positive")
+    if args.window is not None and not args.window > SHORTEST_TRACK_NS:
+        parser.error(f"--window must exceed {SHORTEST_TRACK_NS} ns")
     try:
         lines = report(args)
     except (OSError, ValueError) as error:

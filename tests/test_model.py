@@ -410,14 +410,22 @@ def fake_setup(tmp_path):
     return blocks.Setup(tmp_path, header, netlist, "typical", 1.8, 0.5, 0.5)
 
 
-def test_assemble_replaces_cell_includes(tmp_path):
+def test_assemble_replaces_cell_includes(tmp_path, monkeypatch):
+    # a stand-in for the compiled sequencer, which only make rtl builds
+    root = tmp_path / "root"
+    (root / "build" / "rtl").mkdir(parents=True)
+    (root / "build" / "rtl" / "sequencer.vvp").write_text("#! stand-in\n")
+    monkeypatch.setattr(blocks, "ROOT", root)
     setup = fake_setup(tmp_path)
     text = blocks.assemble(blocks.BENCHES / "channel.sp", setup)
     lines = text.splitlines()
     assert lines[0].startswith("channel:")
     assert lines[1] == f".include {setup.header}"
     assert lines[2] == f".include {setup.netlist}"
-    assert not [line for line in lines[1:] if line.startswith(".include") and "spice/" in line]
+    assert not [line for line in lines[3:] if line.startswith(".include")]
+    assert sum(line.startswith(".subckt mixer") for line in lines) == 1
+    assert not [line for line in lines if line.startswith(".subckt bootswitch")]
+    assert (tmp_path / "sequencer.vvp").resolve() == root / "build" / "rtl" / "sequencer.vvp"
     assert any(line.startswith(".subckt bulquad") for line in lines)
     assert any(line.startswith("abridge") for line in lines)
 

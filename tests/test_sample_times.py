@@ -116,3 +116,67 @@ def test_first_code_after_reset_must_be_i0():
         iq.check_release(iq.parse_record(lines), 1800.0)
     with pytest.raises(ValueError, match="no samples"):
         iq.check_release([], 1800.0)
+
+
+def windowed_lines(tracks_ns, untimed=(0, 0, 0, 0)):
+    # samples 2 us apart, each track ending at its sample 3 ns after the edge
+    lines = []
+    for index, (track, tag) in enumerate(zip(tracks_ns, untimed)):
+        q, chop = TAGS[index % 4]
+        edge = 10000.0 + 2000.0 * index
+        sample = edge + 3.0
+        lines.append(f"{sample + 875.0:.3f} 600 {q} {chop} {sample:.3f} {edge:.3f} {tag} {sample - track:.3f}")
+    return lines
+
+
+def test_tracks_known():
+    samples = iq.parse_record(windowed_lines([2000.0, 1100.0, 1987.5, 1200.0]))
+    pairs = iq.find_pairs(samples)
+    assert iq.check_tracks(pairs, 125.0, 2125.0) == pytest.approx([2000.0, 1100.0, 1987.5, 1200.0])
+    assert samples[2].untimed == 0
+    iq.check_timed(pairs)
+
+
+@pytest.mark.parametrize("tracks", [[2000.0, 1100.0, 4000.0, 1200.0], [4000.0, 1100.0, 2000.0, 1200.0]])
+def test_long_track_fails_in_either_place(tracks):
+    pairs = iq.find_pairs(iq.parse_record(windowed_lines(tracks)))
+    with pytest.raises(ValueError, match="outside 125.0 to 2125.0"):
+        iq.check_tracks(pairs, 125.0, 2125.0)
+
+
+def test_short_track_fails():
+    pairs = iq.find_pairs(iq.parse_record(windowed_lines([2000.0, 60.0, 2000.0, 1200.0])))
+    with pytest.raises(ValueError, match="line 2"):
+        iq.check_tracks(pairs, 125.0, 2125.0)
+
+
+@pytest.mark.parametrize("tags", [(1, 0, 0, 0), (0, 0, 0, 1)])
+def test_untimed_sample_refuses_its_pair(tags):
+    pairs = iq.find_pairs(iq.parse_record(windowed_lines([2000.0] * 4, tags)))
+    with pytest.raises(ValueError, match="untimed"):
+        iq.check_timed(pairs)
+
+
+def test_record_without_tags_fails_the_timed_checks():
+    pairs = iq.find_pairs(iq.parse_record(timed_lines([2.0, 2.0, 2.0, 2.0])))
+    with pytest.raises(ValueError, match="no untimed tags"):
+        iq.check_timed(pairs)
+    with pytest.raises(ValueError, match="no track start"):
+        iq.check_tracks(pairs, 125.0, 2125.0)
+
+
+@pytest.mark.parametrize("line", [
+    "2878.000 600 0 0 2003.000 2000.000 2 3.000",
+    "2878.000 600 0 0 2003.000 2000.000 0 2500.000",
+    "2878.000 600 0 0 2003.000 2000.000 0 start",
+    "2878.000 600 0 0 2003.000 2000.000 0",
+])
+def test_garbled_window_fields_fail(line):
+    with pytest.raises(ValueError):
+        iq.parse_record([line])
+
+
+def test_record_mixing_widths_fails():
+    lines = windowed_lines([2000.0] * 2) + timed_lines([2.0])
+    with pytest.raises(ValueError, match="mixes lines"):
+        iq.parse_record(lines)
