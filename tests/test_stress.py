@@ -186,3 +186,113 @@ def test_device_of_unknown_polarity_fails(tmp_path, capsys):
     code, captured = run(tmp_path, netlist, table(rows), capsys)
     assert code != 0
     assert "overstress" not in captured.out
+
+
+# a parent that places one switch cell twice, the cell in a file of its own
+PARENT = """* parent
+.include leaf.spice
+.subckt cell vdd vss in out
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xa vdd vss in out leaf
+xb vdd vss out in leaf
+.ends cell
+"""
+
+LEAF = """.subckt leaf vdd vss a y
+XMS y g a vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pass device
+XC g vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1
+.ends leaf
+"""
+
+LEAF_NAMES = ("vdd", "vss", "in", "out", "xc.xa.g", "xc.xb.g")
+
+
+def run_parent(tmp_path, rows, capsys, *options, parent=PARENT, leaf=LEAF, names=LEAF_NAMES):
+    (tmp_path / "leaf.spice").write_text(leaf)
+    return run(tmp_path, parent, table(rows, names), capsys, *options)
+
+
+def test_devices_of_placed_cells_are_checked(tmp_path, capsys):
+    # xa.XMS: drain out, gate xc.xa.g, source in; 2.5 V from gate to drain at 1 ns
+    rows = [(0, 1.8, 0, 0, 0, 0, 0), (1e-9, 1.8, 0, 0.2, 0, 2.5, 0)]
+    code, captured = run_parent(tmp_path, rows, capsys)
+    assert code == 0
+    assert "devices checked: 3" in captured.out
+    got = figures(captured.out)
+    assert got["max_vgd_v"] == pytest.approx(2.5)
+    assert "largest vgd on xa.XMS" in captured.out
+    assert got["overstress_v"] == pytest.approx(0.7)
+    assert worst_line(captured.out).startswith("overstress on xa.XMS, gate to drain (vgd), 2.5000 V at 0.00100 us")
+
+
+def test_ports_of_a_placed_cell_follow_its_connections(tmp_path, capsys):
+    # xb has its ports swapped, so its drain is in and its source out; the same waves give
+    # xb.XMS 2.5 V from gate to source, and only half of it, 1.25 V, once the gate is at half
+    rows = [(0, 1.8, 0, 0, 0, 0, 0), (1e-9, 1.8, 0, 0.9, 0, 0, 2.5)]
+    code, captured = run_parent(tmp_path, rows, capsys)
+    assert code == 0
+    got = figures(captured.out)
+    assert "largest vgs on xb.XMS" in captured.out
+    assert got["max_vgs_v"] == pytest.approx(2.5)
+    assert worst_line(captured.out).startswith("overstress on xb.XMS, gate to source (vgs), 2.5000 V")
+    rows = [(0, 1.8, 0, 0, 0, 0, 0), (1e-9, 1.8, 0, 0.9, 0, 0, 1.25)]
+    code, captured = run_parent(tmp_path, rows, capsys)
+    assert code == 0
+    assert figures(captured.out)["max_vgs_v"] == pytest.approx(1.25)
+
+
+@pytest.mark.parametrize("first, second, worst", [(2.3, 2.1, "xa.XMS"), (2.1, 2.3, "xb.XMS")])
+def test_worst_of_two_placed_cells_in_both_orders(tmp_path, capsys, first, second, worst):
+    # in and out at 0, so each gate is its own device's gate-to-source and gate-to-drain voltage
+    rows = [(0, 1.8, 0, 0, 0, first, second), (1e-9, 1.8, 0, 0, 0, 0, 0)]
+    code, captured = run_parent(tmp_path, rows, capsys, "--worst", "2")
+    assert code == 0
+    assert figures(captured.out)["overstress_v"] == pytest.approx(0.5)
+    named = [line for line in captured.out.splitlines() if line.startswith("overstress on")]
+    assert named[0].startswith(f"overstress on {worst}, ")
+    assert "+0.5000 V" in named[0]
+    assert "+0.3000 V" in named[1]
+
+
+def test_nested_cells_take_the_whole_path(tmp_path, capsys):
+    middle = """.include leaf.spice
+.subckt middle vdd vss a y
+xinner vdd vss a y leaf
+.ends middle
+"""
+    (tmp_path / "middle.spice").write_text(middle)
+    parent = """.include middle.spice
+.subckt cell vdd vss in out
+xm vdd vss in out middle
+.ends cell
+"""
+    rows = [(0, 1.8, 0, 0, 0, 0), (1e-9, 1.8, 0, 0, 0, 2.0)]
+    code, captured = run_parent(tmp_path, rows, capsys, parent=parent,
+                                names=("vdd", "vss", "in", "out", "xc.xm.xinner.g"))
+    assert code == 0
+    assert worst_line(captured.out).startswith("overstress on xm.xinner.XMS, gate to source (vgs), 2.0000 V")
+
+
+def test_missing_waveform_of_a_placed_cell_fails(tmp_path, capsys):
+    rows = [(0, 1.8, 0, 0, 0, 0), (1e-9, 1.8, 0, 0, 0, 0)]
+    code, captured = run_parent(tmp_path, rows, capsys, names=("vdd", "vss", "in", "out", "xc.xa.g"))
+    assert code != 0
+    assert "xc.xb.g" in captured.err
+    assert "overstress" not in captured.out
+
+
+@pytest.mark.parametrize("parent, leaf", [
+    (PARENT.replace("leaf.spice", "absent.spice"), LEAF),
+    (PARENT.replace("xb vdd vss out in leaf", "xb vdd vss out leaf"), LEAF),
+    (PARENT.replace("xb vdd vss out in leaf", "xb vdd vss out in other"), LEAF),
+    (PARENT, LEAF.replace(".subckt leaf", ".subckt leaf2")),
+    (PARENT, LEAF + LEAF),
+    (PARENT, LEAF.replace("XMS y g a vss", "XMS y g a")),
+    (PARENT.replace("xa vdd vss in out leaf", "xa vdd vss in out cell"), LEAF),
+])
+def test_broken_hierarchy_fails(tmp_path, capsys, parent, leaf):
+    rows = [(0, 1.8, 0, 0, 0, 0, 0), (1e-9, 1.8, 0, 0, 0, 0, 0)]
+    code, captured = run_parent(tmp_path, rows, capsys, parent=parent, leaf=leaf)
+    assert code != 0
+    assert "error" in captured.err
+    assert "overstress" not in captured.out
