@@ -23,7 +23,7 @@ CROSSING_BENCHES = [
     ("startup", "iref"),
     ("stability", "opamp"),
     ("mixer", "mixer, on-resistance"),
-    ("hold_crossing", "mixer, 20 us track"),
+    ("hold_crossing", "mixer, window and longer tracks"),
     ("dac_step", "cdac_array and cdac_driver"),
     ("comparator", "preamp and strongarm"),
     ("noise", "buffer, sampler and preamplifier"),
