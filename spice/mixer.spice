@@ -57,7 +57,7 @@ XMPon0b xon0 chop vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=
 XMNonb0 on0b on0 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ slow fall at the track start, so that the gate-discharge device does not kick x and g below vss as it turns off
 XMPonb0 on0b on0 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ drives four gate loads at the sampling edge
 XMNdly0a on0x on0b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the bottom plate just after the gate has fallen, before t - g exceeds vdd
-XMPdly0a on0x on0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so that the bottom plate is released only once the gate is up
+XMPdly0a on0x on0b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, so that the bottom plate is released only once the gate is up; at l 0.15 b dipped to -0.12 V at ss, -40 C with passives low
 XCdly0 on0x vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1 $ sets the delays; long devices in its place overshot the rails by their channel charge
 XMNdly0b on0bd on0x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPdly0b on0bd on0x vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
@@ -70,7 +70,7 @@ XMPon1b xon1 chopb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 XMNonb1 on1b on1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ slow fall at the track start, so that the gate-discharge device does not kick x and g below vss as it turns off
 XMPonb1 on1b on1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.78 ps=5.78 $ drives four gate loads at the sampling edge
 XMNdly1a on1x on1b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ resets the bottom plate just after the gate has fallen, before t - g exceeds vdd
-XMPdly1a on1x on1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so that the bottom plate is released only once the gate is up
+XMPdly1a on1x on1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak and long, so that the bottom plate is released only once the gate is up; at l 0.15 b dipped to -0.12 V at ss, -40 C with passives low
 XCdly1 on1x vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1 $ sets the delays; long devices in its place overshot the rails by their channel charge
 XMNdly1b on1bd on1x vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPdly1b on1bd on1x vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
