@@ -30,6 +30,7 @@ XMPmstb ymst sample_clkb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218
 XMPmstc master_b master ymst vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ at the output, so that master rising at every arm finds ymst low
 XMNmst master master_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPmst master master_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 $ holds master against the rise of xmst and master_b when arm falls
+XCmst master vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1 m=1 $ takes the channel charge of the inverter above, which kicked master 0.09 V past either rail at the arm edges
 XMNslva latch_b arm xslv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sets the latch on the edge, in the sampling path
 XMNslvb xslv sample_clk wslv vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNslvc wslv master vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
