@@ -18,7 +18,7 @@ XMZN z onx b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.
 XMZB z g b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeper: holds z at the bottom plate once boosted; long, so that the z pull-up wins at the sampling edge
 
 * gate pull-down
-XMD g vdd x x sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode keeps vdd + vin off the pull-down, and is wider than it so that x does not fall far ahead of g; in its own p-well over deep n-well, tied to its source, so that its drain junction sees no more than vdd
+XMD g vdd x x sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ cascode keeps vdd + vin off the pull-down, and is wider than it so that x does not fall far ahead of g (at w 3 g - x reached vdd + 0.09 V at ss and -40 C); in its own p-well over deep n-well, tied to its source, so that its drain junction sees no more than vdd
 XME x onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate discharge sets the sampling edge
 XMH x onb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds x at vdd while tracking, against the leakage and coupling from g that would lift it higher
 XCx x vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1 m=1 $ absorbs the charge of the holding device as it turns off, and slows the fall of x at the sampling edge so that g can follow
