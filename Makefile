@@ -1,7 +1,7 @@
 IVERILOG ?= iverilog
 PYTHON ?= python3
 
-RTL_SOURCES := rtl/sequencer.sv rtl/refresh_timer.sv
+RTL_SOURCES := rtl/sequencer.sv
 COSIM_SOURCES := benches/sequencer_cosim.sv
 CHANNEL_RUN := build/signoff/bulquad.sim.channel/spec/channel/typical
 DAC_STEP_LOG := build/signoff/bulquad.sim.dac_step/spec/dac_step/typical/run.log
@@ -15,17 +15,12 @@ build/setup.stamp: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
-rtl: build/rtl/sequencer.vvp build/rtl/refresh.vvp
+rtl: build/rtl/sequencer.vvp
 
 # the d_cosim wrapper sits with the benches, since rtl/ holds only what is synthesised
 build/rtl/sequencer.vvp: $(RTL_SOURCES) $(COSIM_SOURCES)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s sequencer_cosim -o $@ $(RTL_SOURCES) $(COSIM_SOURCES)
-
-# the refresh timing alone, for the benches that drive the mixer without the sequencer
-build/rtl/refresh.vvp: rtl/refresh_timer.sv benches/refresh_cosim.sv
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -Wall -s refresh_cosim -o $@ $^
 
 # tone recovery at the typical corner, on the extracted array
 channel: setup rtl layout

@@ -8,12 +8,12 @@ import re
 import sys
 
 PORTS = (
-    ["vdd", "vss", "clk", "rst_n", "sampled", "chop_en", "cmp_p", "cmp_n", "arm", "sel_q", "chop", "cmp_en",
-       "recharge", "share"]
+    ["vdd", "vss", "clk", "rst_n", "sampled", "chop_en", "cmp_p", "cmp_n", "clk_i", "clk_q", "arm", "sel_q", "chop",
+       "cmp_en"]
     + [f"dp{bit}" for bit in range(10)]
     + [f"dn{bit}" for bit in range(10)]
     + [f"code{bit}" for bit in range(10)]
-    + ["code_valid", "code_q", "code_chop"]
+    + ["code_valid", "code_q", "code_chop", "code_untimed"]
 )
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
