@@ -7,9 +7,9 @@ if [ -z "${SIGNOFF_DIR:-}" ]; then
 fi
 
 iverilog -g2012 -Wall -s sequencer_tb -o "$SIGNOFF_DIR/sequencer_tb.vvp" \
-    rtl/sequencer.sv rtl/refresh_timer.sv benches/sequencer_tb.sv
+    rtl/sequencer.sv benches/sequencer_tb.sv
 iverilog -g2012 -Wall -s sequencer_reset_tb -o "$SIGNOFF_DIR/sequencer_reset_tb.vvp" \
-    rtl/sequencer.sv rtl/refresh_timer.sv benches/sequencer_reset_tb.sv
+    rtl/sequencer.sv benches/sequencer_reset_tb.sv
 
 cd "$SIGNOFF_DIR"
 

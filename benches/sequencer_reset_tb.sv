@@ -15,55 +15,59 @@ module sequencer_reset_tb;
     logic clk_i = 1'b0;
     logic clk_q = 1'b0;
 
-    wire       arm, sel_q, chop, cmp_en, recharge, share;
+    wire       arm, sel_q, chop, cmp_en;
     wire [9:0] dp, dn, code;
-    wire       code_valid, code_q, code_chop;
+    wire       code_valid, code_q, code_chop, code_untimed;
 
     sequencer dut (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .sampled    (sampled),
-        .chop_en    (chop_en),
-        .cmp_p      (cmp_p),
-        .cmp_n      (cmp_n),
-        .arm        (arm),
-        .sel_q      (sel_q),
-        .chop       (chop),
-        .cmp_en     (cmp_en),
-        .recharge   (recharge),
-        .share      (share),
-        .dp         (dp),
-        .dn         (dn),
-        .code       (code),
-        .code_valid (code_valid),
-        .code_q     (code_q),
-        .code_chop  (code_chop)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .sampled      (sampled),
+        .chop_en      (chop_en),
+        .cmp_p        (cmp_p),
+        .cmp_n        (cmp_n),
+        .clk_i        (clk_i),
+        .clk_q        (clk_q),
+        .arm          (arm),
+        .sel_q        (sel_q),
+        .chop         (chop),
+        .cmp_en       (cmp_en),
+        .dp           (dp),
+        .dn           (dn),
+        .code         (code),
+        .code_valid   (code_valid),
+        .code_q       (code_q),
+        .code_chop    (code_chop),
+        .code_untimed (code_untimed)
     );
 
-    localparam int WIDTH = 39;
+    localparam int WIDTH = 38;
 
-    wire [WIDTH-1:0] outputs = {arm, sel_q, chop, cmp_en, recharge, share, dp, dn, code, code_valid,
-                                code_q, code_chop};
+    wire [WIDTH-1:0] outputs = {arm, sel_q, chop, cmp_en, dp, dn, code, code_valid, code_q, code_chop,
+                                code_untimed};
     logic [WIDTH-1:0] unknown = '0;
     int failures = 0;
 
     function automatic string bit_name(input int index);
-        if (index >= 33)
+        if (index >= 34)
             case (index)
-                38: return "arm";
-                37: return "sel_q";
-                36: return "chop";
-                35: return "cmp_en";
-                34: return "recharge";
-                default: return "share";
+                37: return "arm";
+                36: return "sel_q";
+                35: return "chop";
+                default: return "cmp_en";
             endcase
-        if (index >= 23)
-            return $sformatf("dp[%0d]", index - 23);
-        if (index >= 13)
-            return $sformatf("dn[%0d]", index - 13);
-        if (index >= 3)
-            return $sformatf("code[%0d]", index - 3);
-        return index == 2 ? "code_valid" : index == 1 ? "code_q" : "code_chop";
+        if (index >= 24)
+            return $sformatf("dp[%0d]", index - 24);
+        if (index >= 14)
+            return $sformatf("dn[%0d]", index - 14);
+        if (index >= 4)
+            return $sformatf("code[%0d]", index - 4);
+        case (index)
+            3: return "code_valid";
+            2: return "code_q";
+            1: return "code_chop";
+            default: return "code_untimed";
+        endcase
     endfunction
 
     task automatic check;
@@ -154,6 +158,8 @@ module sequencer_reset_tb;
                 fail($sformatf("first code %0d, expected %0d", code, $rtoi(FRESH + 511.5)));
             if (code_q !== 1'b0 || code_chop !== 1'b0)
                 fail($sformatf("first code tagged q %b chop %b, expected I0", code_q, code_chop));
+            if (code_untimed !== 1'b0)
+                fail("first code tagged untimed after a track of about three cycles");
         end else if (codes_seen == 2) begin
             if (code_q !== 1'b1 || code_chop !== 1'b0)
                 fail($sformatf("second code tagged q %b chop %b, expected Q0", code_q, code_chop));
