@@ -4,7 +4,7 @@ SKY130HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export DESIGN_NAME = sequencer
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(FLOW_SOURCE)/../rtl/sequencer.sv $(FLOW_SOURCE)/../rtl/refresh_timer.sv
+export VERILOG_FILES = $(FLOW_SOURCE)/../rtl/sequencer.sv
 export SDC_FILE = $(FLOW_SOURCE)/constraint.sdc
 
 # ss at 1.28 V and -40 C is the slowest view in the kit. No ss view reaches
@@ -15,8 +15,8 @@ export SLOW_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ss_n40C_1v28.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan
-export DIE_AREA = 0 0 100 100
-export CORE_AREA = 10 10 90 90
+export DIE_AREA = 0 0 155 155
+export CORE_AREA = 10 10 145 145
 export PLACE_DENSITY = 0.55
 
 # repair

@@ -4,6 +4,12 @@ set period 62.5
 create_clock -name clk -period $period [get_ports clk]
 set_clock_uncertainty 0.2 [get_clocks clk]
 
+# clk_i and clk_q clock only their own toggles, whose outputs cross into clk through
+# two-flop synchronisers, so the crossings are left untimed
+create_clock -name clk_i -period 1000.0 [get_ports clk_i]
+create_clock -name clk_q -period 1000.0 [get_ports clk_q]
+set_clock_groups -asynchronous -group [get_clocks clk] -group [get_clocks clk_i] -group [get_clocks clk_q]
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
