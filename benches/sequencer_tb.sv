@@ -741,7 +741,8 @@ module sequencer_tb;
             single_period(n, RAMP_START + n * RAMP_STEP);
         standalone = 1'b0;
 
-        // chopped, clk_q the complement of clk_i
+        // Chopped, clk_q the complement of clk_i. These come before the quarter-period clocks,
+        // since a step from 64 to 32 cycles would put an I edge at the opening of its window.
         chop_en = 1'b1;
         for (int n = 24; n < 40; n++)
             chopped_pair(n, HALVES, HALVES / 2.0, HALVES / 2.0, HALVES / 2.0);
