@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-    parameter int LONG_TRACK = 444
+    parameter int LONG_TRACK = 800
 ) (
     input  wire       clk,
     input  wire       rst_n,
