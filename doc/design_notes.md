@@ -92,7 +92,7 @@ Device voltages above vdd. The first reader of the hold bench looked at Vgs, Vgd
 - The hold error rose from 0.009 to 0.057 LSB to 0.10 to 0.16 LSB with these changes, against the 0.5 LSB row.
 - Gate to bulk of a MOSFET is not counted while its channel is inverted, that is while the gate is at least 0.7 V beyond the source or the drain toward inversion and on the inverting side of the bulk. The inversion layer, fed from source and drain, pins the surface at the channel potential plus about 2 phiF, so the oxide carries Vgs or Vgd plus about 0.1 V of work function, whatever the bulk does. The rest of Vgb drops across the depletion layer under the channel, which is in series with the source and drain junctions and held to their reverse bias, Vsb and Vdb, and all four of those are checked. A conducting bootstrapped pass device, whose gate sits at vin + vdd over a bulk at vss, therefore stays within vdd + 0.1 V on its oxide and junctions. Without inversion the oxide sees Vgb itself, so the exception holds only while the channel is on.
 - The kick capacitors still see up to vin + vdd across the MIM dielectric. The row covers MOSFETs, for which the PDK's model range is given.
-- The refresh sweeps reach the sample latch harder than the hold bench does, with 40 ns strobes and two-cycle holds, and the master stack XMPmstc reaches vdd + 0.119 V there, drain to source. It stays open in signoff/pending.
+- The refresh sweeps reached the sample latch harder than the hold bench did, with 40 ns strobes and two-cycle holds, and the master stack XMPmstc reached vdd + 0.119 V there, drain to source. The sweeps went with the refresh (Mixer without refresh).
 
 ## Mixer and benches
 
@@ -139,6 +139,14 @@ Device voltages above vdd. The first reader of the hold bench looked at Vgs, Vgd
 - An edge 0 to 1 ns after recharge ends, when the spares' bottom plates return from vss to rxin and vcmb, takes 0.51 LSB at typical, 0.62 at fast_hot and 0.32 at slow_cold (0.44 at typical before the change above), against 0.25. The bottom-plate reset is still on for about 0.1 ns after the spare gate starts to rise, and the bottom plate returns within 0.1 ns. Three attempts at typical, all on the spares' sequencing, are recorded here. (1) The reset made a nor of run and its delayed copy, so that it lets go before the spare gate rises: 0.32 LSB, but the bottom plate then floats while the gate charges from the top plate, and at ss, 1.62 V, 125 C the rp spare's z node went 0.13 V below vss (device_voltage_hold_low_supply 0.128 V against 0.1). (2) In addition, the z pull-down driven by a nand of run and its delayed copy through a slow series resistor, and the gate pull-down and the reset delayed by capacitors: 0.07 LSB at the end and 0.08 at the start of recharge, but the nand's stack node floated 0.2 V below vss and z rose 0.14 V past vdd. (3) Stackless asymmetric inverters in place of the nand, with x lifted through a long device: 0.19 LSB, then 0.88 LSB with a spare's z node 0.46 V past vdd (across its pull-up, XMZPscn). None was kept, and the row stays open in signoff/pending.
 - Without device bypass the refresh sweeps also show the rp spare's transfer gate (XMXsrp) with 0.23 V over vdd from gate to source at slow_cold at the first share of the long track, on the mixer before and after the change above (0.2366 and 0.2345 V). The runs with bypass had printed 0.16 V there.
 
+## Track window
+
+- The testbench's first window cases ran the complementary-clock pairs after the quarter-period ones. The step from a 64- to a 32-cycle period then put an I edge exactly at its window opening, where a sample may be taken or missed. The complementary-clock pairs run first.
+- With the sequencer's clock pins as early as the mixer's latch, the case in which the sampled edge's own toggle reaches the synchroniser a cycle after `sampled` never arose. Once the testbench delayed the pins by 0.2 to 5 ns, an edge seen in the first conversion cycle was taken for a missed one and forced a relearn. An edge seen in that cycle is now that sample's own.
+- The toggle flip-flops leave X in Icarus only through an edge into reset, so the testbench drives rst_n from x to 0 before releasing it. The reset test counts code_untimed among the outputs that must be known.
+- An awaited edge that comes less than about three cycles before arm rises is seen only after arm is high. It is not taken as missed, so the sequencer does not relearn; the next edge of that kind is sampled and tagged untimed if its track is longer than L.
+- A tone clock whose period changes by 0.2 ppm of itself each period is beyond the window's allowance of P >> 23 (0.12 ppm) at 10 mHz. With a growing period every I track lasts about 541 cycles, within L, and with a shrinking one every I edge comes about 98 cycles before its window, is missed, and the sequencer relearns. At 2^28 cycles the same drift is followed in both directions (sequencer bench).
+
 ## Reset
 
 - Reset held arm high, so the mixer's sample latch was never cleared in reset. The new reset test, which drives sampling edges and an unknown and then set `sampled` in reset, failed three times on that RTL: arm not low in reset, a first code from the sample of an edge at 296 ns in reset instead of the first edge after release at 1,094 ns, and a code of 211 for the stale input instead of 711. Reset now holds arm low, which clears the latch, and arm rises on the first clk after release.
@@ -154,12 +162,12 @@ Device voltages above vdd. The first reader of the hold bench looked at Vgs, Vgd
 - The model draws every tone at its own edge times, I0 at t, Q0 at t + T/4, I1 at t + T and Q1 at t + 5T/4, on a quarter-period grid. A 4096-pair record lasts 8192 periods, so its lowest bin is f/8192 (30.5 Hz at 250 kHz, 1.2 uHz at 10 mHz), and the flicker above the grid's Nyquist frequency of 2/T is drawn as white noise. At low tones the pair halves lie far apart, so the chopped flicker above about 1/T is no longer cancelled. The comparator's flicker is small, and the figure moves by only 0.2 dB from 250 kHz to 10 mHz.
 - A track of 75 ms took the model's integrator billions of steps. A track longer than 200 of its largest time constants now starts that far before the edge, from the source, since nothing of its start survives.
 
-- The model's circuit fault first used a 4.5 um boost capacitor on the rxin gates, and the SNDR at slow_cold stayed at 57.4 dB. At 3 um the on-resistance spread from 258 ohm to 2.7 kohm and the SNDR fell to 35.5 dB (55.3 dB at typical, which still passes). On the mixer with the device-voltage changes (cascodes in their own wells, capacitor-set delays) the same 3 um fault gives 132 to 347 ohm at slow_cold and 55.6 dB (CI run of 6335c23), so sndr_slow_cold no longer catches it. The fault stays as planted and is listed in signoff/pending.
+- The model's circuit fault first used a 4.5 um boost capacitor on the rxin gates, and the SNDR at slow_cold stayed at 57.4 dB. At 3 um the on-resistance spread from 258 ohm to 2.7 kohm and the SNDR fell to 35.5 dB (55.3 dB at typical, which still passes). On the mixer with the device-voltage changes (cascodes in their own wells, capacitor-set delays) the same 3 um fault gives 132 to 347 ohm at slow_cold and 55.6 dB (CI run of 6335c23), so sndr_slow_cold no longer caught it. The fault is now aimed at the row ron_spread on the mixer bench (at most 10 % at every corner, against 2.9 to 6.7 % for the design), and with the boost capacitor of the bootswitch cell drawn 3 um square it reads 59.3 % at slow_cold (signoff sim mixer on the schematic).
 
 ## Sequencer flow
 
 - A `set_max_transition 1.5` in the SDC made OpenROAD stop with a segmentation fault in timing-driven placement at the ss, 1.28 V corner, where repair could not meet it. The SDC leaves the transition limit to each Liberty file.
 - The first floorplan was too small for the placement density. The core is 80 x 80 um on a 100 x 100 um die at a density of 0.55.
 - The PDK has no ss view of the standard cells at 125 C and 1.62 V, so the flow's slow corner is the slowest view there is (ss, -40 C, 1.28 V), which bounds the whole supply and temperature range from below.
-- In CI signoff ran the flow bench once for each of the three corners, although the bench has no corners, and the three runs gave the same figures. The locked row sequencer_area names no corners, so it asks for the flow at every corner. It costs about 10 CPU minutes and stays, since the row is locked.
+- In CI signoff ran the flow bench once for each of the three corners, although the bench has no corners, and the three runs gave the same figures. The locked row sequencer_area named no corners, so it asked for the flow at every corner. The lock now gives it the typical corner, and the flow runs once.
 - The first SDC gave cmp_p and cmp_n an input delay of 5 ns after the rising edge, while the comparator may take up to 20 ns to decide a 0.25 mV input at slow_cold. With 20 ns the worst setup slack moved from 1.895 to 1.886 ns, because the worst path is the one from `sampled` into the synchroniser.
