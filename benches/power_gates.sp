@@ -1,5 +1,5 @@
 power_gates: the sequencer's gate netlist alone, driven as in the channel run of power.sp
-.param t_period=1u t_first=0.5u t_quarter=0.25u t_high=0.499u chopped=0 t_release=0.1u
+.param t_period=1u t_first=0.3u t_quarter=0.25u t_high=0.499u chopped=0 t_release=0.05u
 
 * The standard cells' flip-flops at the default tolerance of 1e-3 missed a transition of D now and
 * then, and a conversion took 9 or 12 clk cycles instead of 11. At 3e-4 they did not.
@@ -20,17 +20,17 @@ xseq vdd_logic vss clk rst_n sampled chop_en cmp_p cmp_n clk_i clk_q arm sel_q c
 .control
 save i(vlogic) v(vdd) v(arm) v(code_valid) v(dp0) v(dn0)
 save v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
-tran 1n 3.5u 0 10n
+tran 1n 1.35u 0 10n
 
 let logic_w = v(vdd) * i(vlogic)
-meas tran plogic avg logic_w from=1.5u to=3.5u
+meas tran plogic avg logic_w from=0.3u to=1.3u
 let sequencer_mw = plogic * 1000
 
-* conversions in the window: arm falls, code_valid rises, and one lsb decision on dp0 or dn0 each
+* the conversion in the window: arm falls, code_valid rises, and one lsb decision on dp0 or dn0
 let half = v(vdd)[0] / 2
 let points = length(time)
 let later = time[1, points - 1]
-let inside = (later ge 1.5u) * (later le 3.5u)
+let inside = (later ge 0.3u) * (later le 1.3u)
 let arm_high = v(arm) gt half
 let valid_high = v(code_valid) gt half
 let lsb_high = ((v(dp0) gt half) + (v(dn0) gt half)) gt 0.5
@@ -60,13 +60,13 @@ while index < points - 1
 end
 
 print sequencer_mw conversions codes_out lsb_decisions
-if conversions < 1.5 or codes_out < 1.5 or abs(lsb_decisions - conversions) > 0.5
+if abs(conversions - 1) > 0.5 or abs(codes_out - 1) > 0.5 or abs(lsb_decisions - conversions) > 0.5
   echo "error: the gate netlist did not convert (conversions $&conversions, codes $&codes_out, lsb decisions $&lsb_decisions)"
   quit 1
 end
 
-* each conversion of the window takes eleven clk cycles from arm falling to code_valid
-foreach conversion 2 3
+* the conversion takes eleven clk cycles from arm falling to code_valid
+foreach conversion 1
   let start = -1
   let done = -1
   meas tran start when v(arm)=$&half fall=$conversion

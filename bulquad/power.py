@@ -12,7 +12,7 @@ import numpy as np
 
 from . import blocks, iq
 
-WINDOW_S = (1.5e-6, 3.5e-6)
+WINDOW_S = (0.3e-6, 1.3e-6)
 GATES = blocks.ROOT / "build" / "gates" / "sequencer_gates.spice"
 KIT_CELLS = Path("sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
