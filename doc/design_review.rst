@@ -70,8 +70,8 @@ The first cut was read netlist by netlist, and its channel waveforms were examin
    * - A
      - A 10 Hz tone at fast_hot makes the mixer track for 75 ms before the I edge. On the first cut the boosted gate fell by 3.1 V/ms with 0.95 V at rxin and sat at vdd after about 0.2 ms, so below a few kHz each gate was a plain NMOS with kilohms of resistance and an input-dependent injection. No bench tracked for more than 2 us.
      - high
-     - Tones from 10 mHz to 250 kHz are supported. The boost charge is refreshed while the mixer tracks, from vdd only and with under 1 fC onto the tracking node, and the refresh is stopped directly by the sample latch.
-     - hold bench (20 us track in CI, 0.5 ms from make hold-long), project rows hold_error and hold_error_low_supply (0.5 LSB)
+     - Tones from 10 mHz to 250 kHz are supported. The boost charge was first refreshed while the mixer tracked. Since case R the sequencer opens the track only a window before each predicted edge, so no timed track needs a refresh, and a longer one is tagged untimed.
+     - window bench (a 27.75 us track after a 50 us hold, and tracks out to 0.5 ms), project rows hold_error and hold_error_low_supply (0.5 LSB), track_limit and track_limit_low_supply (L = 50 us)
    * - B
      - Stand-alone mode at -1 dBFS. The fine decisions happen at an input common mode of 0.25 V + x/2, from 0.03 to 0.47 V. The first cut's preamplifier gain fell to 1.3 at 0.05 V and 125 C, so the latch offset reached the input and moved with x. Redundancy repairs early decisions only, and chopping cancels the error only in the pair. The noise row had 1.3 % of margin at fast_hot.
      - high
@@ -100,12 +100,12 @@ The first cut was read netlist by netlist, and its channel waveforms were examin
    * - G
      - A hold bench that samples DC levels after a long track passes without any refresh, because a DC level settles through any resistance and the injection difference is only 0.1 to 0.2 LSB.
      - medium
-     - The hold bench steps rxin from 0.05 to 0.95 V 20 ns before the sampling edge after a long track, and compares the result with the same step after a 100 ns track, at fast_hot and at ff and ss with 1.62 V and 125 C. CI tracks for 20 us. The same deck with a 0.5 ms track runs from make hold-long and is open in signoff/pending until it has run to its end.
-     - hold bench
+     - The bench steps rxin from 0.05 to 0.95 V 20 ns before the sampling edge after a long track, and compares the result with the same step after a 100 ns track, at fast_hot and at ff and ss with 1.62 V and 125 C. Since case R it is the window bench, which tracks for 2 M at 10 mHz after a 50 us hold and prints the error for tracks out to 0.5 ms.
+     - window bench
    * - H
      - A refresh clocked from clk fires inside every short track (126 to 188 ns at 1 MS/s) at a random phase to clk_i, and a registered enable can reopen a switch after the edge.
      - medium
-     - The refresh starts only after many clk cycles of tracking, is stopped directly by `sampled`, and moves under 1 fC onto the tracking node.
+     - The refresh started only after many clk cycles of tracking and was stopped directly by `sampled`. Since case R there is no refresh.
      - edge_sweep bench (the sampling edge stepped over one clk period in 16 phases at 1 MS/s), project row sample_error (0.25 LSB)
    * - I
      - The plan said that the buffer's inputs and drains are exchanged, which chops the pair but not its mirror, while the budgets counted the mirror as chopped.
@@ -156,14 +156,74 @@ The channel as signed off was read once more by a reviewer who had the specifica
      - The hold bench printed 2.43 V across drain and source of a mixer device at fast_hot, past the 0 to 1.95 V in which the SkyWater PDK's device documentation gives the 1.8 V FET models as valid.
      - medium
      - No mixer MOSFET sees more than vdd + 0.1 V across any two terminals, gate to bulk of a conducting switch excepted. The cascodes sit in their own p-wells with their source node held at vdd while tracking, the delays are set by small capacitors instead of long inverters, and the stack nodes that were kicked past the rails are gone.
-     - hold bench (project rows device_voltage_hold and device_voltage_hold_low_supply) and the refresh-sweep benches (device_voltage_refresh_recharge, _reboost and _share), each at most 0.1 V. The hold rows are met. In the sweeps the rp spare's transfer gate reaches vdd + 0.23 V at slow_cold, the share inverter vdd + 0.16 V at fast_hot and the sample latch's master stack vdd + 0.119 V at typical, which is open in signoff/pending
+     - window bench, project rows device_voltage_window (every corner), device_voltage_hold and device_voltage_hold_low_supply, each at most 0.1 V. The refresh sweeps, which found vdd + 0.23 V on a spare's transfer gate at slow_cold, went with the refresh (case R)
    * - P
      - No bench put a sampling edge at a refresh event. With the real buffer the common-mode spare's re-boost was estimated to leave about 0.2 LSB for 1 to 5 ns.
      - medium
-     - Three refresh-sweep benches, one for each refresh event (the start of recharge, its end when the spares are re-boosted from rxin, the share pulse), step the sampling edge every 0.5 ns within 10 ns of the event and coarser in the gap after it, after three refresh periods of tracking, with the buffer driving vcmb. The sweeps found more than the estimate: an edge 0 to 1 ns after the start of recharge took 0.79 LSB at typical and one after its end 0.44 LSB. The start of recharge was a fight between each spare's z pull-up and the device that held z at its bottom plate, which pushed current through the still-closed spare pass gate into vcmb and rxin; that device is gone from the spares, and the start of recharge costs at most 0.10 LSB. The end of recharge, when the spares' bottom plates return from vss to their inputs, still takes 0.32 to 0.62 LSB over the corners; three changes of the spares' sequencing each pushed a device past vdd + 0.1 V, and the row is open in signoff/pending.
-     - refresh_recharge, refresh_reboost and refresh_share benches, project rows refresh_sample_error_recharge, _reboost and _share (0.25 LSB) at every corner
+     - Three refresh-sweep benches, one for each refresh event (the start of recharge, its end when the spares are re-boosted from rxin, the share pulse), step the sampling edge every 0.5 ns within 10 ns of the event and coarser in the gap after it, after three refresh periods of tracking, with the buffer driving vcmb. The sweeps found more than the estimate: an edge 0 to 1 ns after the start of recharge took 0.79 LSB at typical and one after its end 0.44 LSB. The start of recharge was a fight between each spare's z pull-up and the device that held z at its bottom plate, which pushed current through the still-closed spare pass gate into vcmb and rxin; that device is gone from the spares, and the start of recharge costs at most 0.10 LSB. The end of recharge, when the spares' bottom plates return from vss to their inputs, took 0.32 to 0.62 LSB over the corners; three changes of the spares' sequencing each pushed a device past vdd + 0.1 V, and the row stayed open until the refresh went (case R).
+     - the refresh-sweep benches and their rows, until the refresh and the sweeps went with case R
    * - Q
      - The 0.5 ms hold run had never run to its end.
      - low
      - Run to its end outside CI on commit 6335c23, about 60 CPU minutes a condition: 0.29 LSB at fast_hot and 0.21 and 0.31 LSB at ff and ss with 1.62 V and 125 C (limit 0.5), no mixer device past vdd + 0.09 V.
-     - make hold-long, doc/hold_long.md
+     - doc/hold_long.md, the record of the refreshed design; the window bench now runs a 0.5 ms track in CI
+
+Review of the refreshed mixer and of small signals
+--------------------------------------------------
+
+The channel with the refreshed mixer was read once more, its CI was run in a clean clone, and the project's own model was run in a copy to measure small tones with and without dither. The plan revised for cases R and S was read by one more reviewer. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R
+     - A sampling edge 0 to 1 ns after the end of a refresh recharge took 0.51 LSB at typical and 0.62 LSB at fast_hot against 0.25, and the refresh sweeps put vdd + 0.23 V across a spare's transfer gate at slow_cold. A tone clock decoded from a synthesiser clocked by clk, as in the EIS system-on-chip reference (Section 3.2), has its edges a fixed delay after clk edges, where the refresh events also sat, so at some tone frequencies every sample would meet the same event.
+     - high
+     - Built. The sequencer times clk_i and clk_q and raises arm only M = 32 + (P >> 23) cycles before each predicted edge, so no timed track needs a refresh. The spare boosts, the refresh gating, the share-pulse shaping, the refresh timer and its outputs are gone, and the bootstrapped switch is one leaf cell (bootswitch) placed four times. The three refresh sweeps, the 0.5 ms hold deck and its configuration went with the refresh, and so did their rows. Without refresh a window-long track holds within 0.15 LSB and a 50 us one within 0.23 LSB at fast_hot.
+     - window bench (hold, device-voltage and track-limit rows), slow_tone bench (project rows slow_tone_magnitude and slow_tone_phase), the sequencer bench's window cases
+   * - S
+     - A battery cell's response is 0.1 to 5 mV. With 0.2 LSB of noise the code steps are not dithered, and the averaged parts carry the code-step error in full (model: -7.1 % at 1 mV and +65 % at 0.25 mV at slow_cold).
+     - high
+     - Not built yet. The plan adds a pair dither that is the same in a pair's four samples and cancels in the pair difference.
+     - open in signoff/pending (pair_dither)
+   * - T
+     - A dither within one LSB leaves the error of unequal code widths (4.6 to 13 % at 1 mV with quarter-LSB dither and bank errors within the extracted array's 0.093 LSB, model).
+     - high
+     - Not built yet. The plan's dither spans 16 LSB in quarter-LSB steps.
+     - open in signoff/pending (pair_dither)
+   * - U
+     - Four dither levels cancel the code-step error only if evenly spaced; one level 0.05 LSB off leaves 7.9 % of the undithered error.
+     - medium
+     - Not built yet. The plan takes 64 levels from one resistor string, with their evenness as a row (0.01 LSB).
+     - open in signoff/pending (pair_dither)
+   * - V
+     - A tone clock from its own crystal drifts against clk: at 10 mHz 0.025 ppm in a period is 40 cycles, more than a 32-cycle window, so early edges are missed and late ones make every track long; an edge 30 cycles early after a frequency step leaves a track of 25 ns, inside vcmb's recovery, with no tag.
+     - medium
+     - Built. The window opens W + (P >> 23) cycles before the predicted edge (about 14 us at 10 mHz). A code whose track was shorter than 2 cycles or longer than L = 50 us (800 cycles, measured) is tagged code_untimed, and its pair is to be discarded. An edge that comes while arm is low makes the sequencer arm at once and learn P and D again.
+     - sequencer bench (periods from 1 us to 2^20 cycles, near 2^31 with preloaded counters, one cycle of jitter, a drift of 0.2 ppm a period, period steps both ways, an early edge, 10 ns strobes, reset during a wait, a change of chop_en; each track's length and tag checked); window bench for L
+   * - W
+     - The window logic about doubles the sequencer's gate netlist, which the power run simulated at transistor level together with the whole channel (11 CPU minutes), so that run would pass the 15-minute cap, and the 80 um core would not hold the cells.
+     - medium
+     - Built. The netlist grew from 199 to 611 cells. The power row is the sum of two transistor-level runs in one command bench: the whole channel with the sequencer in Icarus, and the gate netlist alone, driven by the same clocks and reset and by the channel run's comparator decisions and latch output, with its outputs loaded by the gate capacitance of the analog inputs. Both measure one conversion period. The flow's core is 135 um square.
+     - power bench (power row; it fails unless the gate netlist gives the channel run's codes); flow rows
+   * - X
+     - The planted fault that draws the rxin boost capacitors 3 um square was not caught: 132 to 347 ohm at slow_cold and an SNDR of 55.6 dB against the row's 50.
+     - low
+     - Built. A project row on the mixer bench's ron_spread_pct at every corner, at most 10 %, with the fault aimed at it. The switch is one cell, so the fault draws the boost capacitor of all four switches 3 um square.
+     - ron_spread row and the fault
+   * - Y
+     - The locked row sequencer_area named no corners, so the flow ran three times for one figure.
+     - low
+     - The lock gives it the typical corner, and the flow runs once.
+     - the lock
+   * - Z
+     - Nothing fixes where the residual offset sits within an LSB, so the model's dynamic range is taken at one chance position (101.5 to 104.1 dB over that position at slow_cold).
+     - medium
+     - Not built yet. The plan takes the dynamic-range and small-tone figures at the worst of 8 positions across one LSB.
+     - open in signoff/pending (dr_offset_positions)

@@ -17,6 +17,7 @@ import tomllib
 from pathlib import Path
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -190,11 +191,42 @@ def plot_recovery(run: Path, out: Path) -> None:
     save(figure, out / "recovery.png")
 
 
+# window: hold error against track length
+
+WINDOW_TRACKS_US = ((27.75, "27p75"), (35, "35"), (40, "40"), (50, "50"), (100, "100"), (200, "200"),
+                    (500, "500"))
+WINDOW_RUNS = (("fast_hot", "fast_hot", "tab:red"),
+               ("fast_hot_temp_125_vdd_1.62", "ff, 1.62 V, 125 C", "tab:orange"),
+               ("slow_cold_temp_125_vdd_1.62", "ss, 1.62 V, 125 C", "tab:purple"),
+               ("typical", "typical", "tab:blue"),
+               ("slow_cold", "slow_cold", "tab:green"))
+
+
+def plot_window(run: Path, out: Path) -> None:
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for folder, label, colour in WINDOW_RUNS:
+        figures = read_figures(bench_log(run / "spec" / "window" / folder))
+        names = [f"hold_error_{name}us_lsb" for _, name in WINDOW_TRACKS_US]
+        missing = [name for name in names if name not in figures]
+        if missing:
+            raise MissingData(f"window {folder}: no {', '.join(missing)}")
+        axes.plot([length for length, _ in WINDOW_TRACKS_US], [figures[name] for name in names],
+                  marker="o", color=colour, label=label)
+    axes.axhline(0.25, color="black", linewidth=0.8, linestyle="--")
+    axes.axvline(50, color="black", linewidth=0.8, linestyle=":")
+    axes.set_xscale("log")
+    axes.set_xticks([25, 50, 100, 200, 500])
+    axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    finish(figure, axes, "track length (us)", "error against a 100 ns track (LSB)", out / "window.png")
+
+
 # characteristics table
 
 # What each bench simulates. signoff calls a bench "schematic" whenever one of its blocks is.
 SOURCES = {
     "model": "model",
+    "power": "extracted array, other blocks schematic; sequencer gates alone",
     "agreement": "model and extracted array",
     "sequencer": "RTL in Icarus",
     "flow": "routed on sky130hd",
@@ -249,6 +281,7 @@ PLOTS = {
     "dynamic_range": plot_dynamic_range,
     "recovery": plot_recovery,
     "dynamic_range_tones": plot_dynamic_range_tones,
+    "window": plot_window,
 }
 
 

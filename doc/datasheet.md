@@ -2,7 +2,7 @@
 
 Bulquad is a receiver channel for impedance spectroscopy of battery cells in an automotive battery-management chip, built on SKY130. The cell is excited with a tone, and its response reaches rxin through an off-chip transimpedance amplifier. A 10-bit SAR converter samples the response on the rising edge of the I clock and again on the rising edge of the Q clock a quarter period later, and converts each sample within 1 us. On alternate tone periods the mixer exchanges rxin and the buffered common-mode voltage on the capacitor array, so the pair differences (I0 - I1)/2 and (Q0 - Q1)/2 are free of the offset and low-frequency noise of everything behind the exchange. The channel also runs as a plain 10-bit, 1 MS/s converter with the exchange held.
 
-Tones from 10 mHz to 250 kHz are served. Below a few kHz the mixer tracks for up to three quarters of a tone period before it samples (75 s at 10 mHz), so the boosted gates of its switches are refreshed while tracking.
+Tones from 10 mHz to 250 kHz are served. The sequencer times the edges of the I and Q clocks and arms the mixer only a window before each predicted sampling edge, so a track lasts about 2 us at 250 kHz and about 14 us at 10 mHz, and the boosted gates of the switches hold their boost without any refresh.
 
 The IP contains the analog channel (spice/bulquad.spice and one subcircuit a block) and the SAR sequencer (rtl/sequencer.sv). Only the CDAC unit array is drawn. The other analog blocks are schematics with junction areas and estimated wire loads, and the sequencer is synthesised and routed with the PDK's sky130_fd_sc_hd cells by the stock OpenROAD flow.
 
@@ -10,27 +10,28 @@ The IP contains the analog channel (spice/bulquad.spice and one subcircuit a blo
 
 ```
  rxin --------------------------+
-                                |        +-------------+  topp  +--------+   +-----------+
- vcm_in --> [opamp, unity gain] +-vcmb-->|   mixer     |------->| preamp |-->| strongarm |--> cmp_p, cmp_n
-                 ^ chop                  | 4 bootstrap |------->|        |   | SR latch  |
- clk_i, clk_q -------------------------->| gates       |  topn  +--------+   +-----------+
-                                         | sample latch|   |  |                  ^ clk, cmp_en
-                                         +-------------+   |  |                  |
- [iref] --> bias of opamp and preamp        |  cdac_array --+--+ <-- cdac_driver <-- dp, dn
-                                            v sampled                            |
- clk, rst_n, chop_en, sampled --> [sequencer] --> arm, sel_q, chop, cmp_en, recharge, share, dp, dn, code, tags
+                                |        +--------------+  topp  +--------+   +-----------+
+ vcm_in --> [opamp, unity gain] +-vcmb-->|   mixer      |------->| preamp |-->| strongarm |--> cmp_p, cmp_n
+                 ^ chop                  | 4 bootswitch |------->|        |   | SR latch  |
+ clk_i, clk_q ------------+------------->| cells        |  topn  +--------+   +-----------+
+                          |              | sample latch |   |  |                  ^ clk, cmp_en
+                          |              +--------------+   |  |                  |
+ [iref] --> bias of opamp |  and preamp     |  cdac_array --+--+ <-- cdac_driver <-- dp, dn
+                          |                 v sampled                            |
+ clk, rst_n, chop_en -----+--------> [sequencer] --> arm, sel_q, chop, cmp_en, dp, dn, code, tags
 ```
 
 | Block | Source | Function |
 |---|---|---|
 | iref | spice/iref.spice | beta-multiplier current reference with a start-up branch |
 | opamp | spice/opamp.spice | two-stage Miller amplifier with a PMOS input pair, unity-gain buffer of vcm_in; its pair and mirror are chopped with the mixer |
-| mixer | spice/mixer.spice | four bootstrapped NMOS gates onto the top plates, the sample latch, and the boost refresh |
+| mixer | spice/mixer.spice | clock select, sample latch and the drive of four bootstrapped switches onto the top plates |
+| bootswitch | spice/bootswitch.spice | bootstrapped switch: low-Vt NMOS pass device with a PMOS helper, 11 um boost capacitor recharged from vdd in hold, cascoded gate discharge; placed four times, so that the rxin and vcmb switches on each top plate inject alike |
 | cdac_array | spice/cdac_array.spice, layout/cdac_array.py | differential array of 2 x 2 um MIM units, banks of 240, 128, 64, 32, 16, 16, 8, 4, 2 and 1 units a side, common centroid with a dummy ring |
 | cdac_driver | spice/cdac_driver.spice | bottom-plate drivers to vref or vss, monotonic switching |
 | preamp | spice/preamp.spice | PMOS-input preamplifier that keeps its gain over an input common mode of 0.03 to 0.55 V |
 | strongarm | spice/strongarm.spice | PMOS-input StrongARM latch with a NAND SR latch |
-| sequencer | rtl/sequencer.sv | synchroniser, 11 decisions, redundancy correction, chop order and output tags |
+| sequencer | rtl/sequencer.sv | synchroniser, 11 decisions, redundancy correction, chop order, output tags, and the track window (edge timing of clk_i and clk_q, 31-bit period and spacing counters) |
 
 ## Ports
 
@@ -41,15 +42,16 @@ The IP contains the analog channel (spice/bulquad.spice and one subcircuit a blo
 | vcm_in | in | 0.5 V | common-mode reference, buffered on chip to vcmb |
 | vref | in | 0.5 V | CDAC reference, bottom plates only |
 | clk | in | 16 MHz, 1.8 V logic | sequencer and comparator clock |
-| clk_i, clk_q | in | 1.8 V logic | sampling clocks locked to the tone; their rising edges are the sampling instants |
-| rst_n | in | 1.8 V logic | asynchronous reset, active low. Edges on clk_i and clk_q are ignored in reset, and the first may come 200 ns after release |
+| clk_i, clk_q | in | 1.8 V logic | sampling clocks locked to the tone; their rising edges are the sampling instants, and the sequencer times them to place the track window |
+| rst_n | in | 1.8 V logic | asynchronous reset, active low. Edges on clk_i and clk_q are ignored in reset, the first may come 200 ns after release, and the tone's period is learnt again |
 | chop_en | in | 1.8 V logic | 1 selects the chopped quadrature mode, 0 the stand-alone converter |
 | code[9:0] | out | 1.8 V logic | corrected code of the last conversion |
 | code_valid | out | 1.8 V logic | one clk cycle high when code is updated |
 | code_q | out | 1.8 V logic | 1 when code comes from a Q sample |
 | code_chop | out | 1.8 V logic | chop phase of the sample behind code |
+| code_untimed | out | 1.8 V logic | 1 when the track before the sample behind code was shorter than 2 clk cycles or longer than L = 50 us; discard its pair |
 
-A code c stands for (c - 511.5) x 0.977 mV x a at the top plates, where a is the transfer gain of the top-plate node. a = 0.944061 was measured by `make transfer-gain` (the dac_step bench at typical on the extracted array) and is kept in bulquad/transfer_gain.txt.
+A code c stands for (c - 511.5) x 0.977 mV x a at the top plates, where a is the transfer gain of the top-plate node. a = 0.960403 was measured by `make transfer-gain` (the dac_step bench at typical on the extracted array) and is kept in bulquad/transfer_gain.txt.
 
 ## Operating modes
 
@@ -57,11 +59,11 @@ A code c stands for (c - 511.5) x 0.977 mV x a at the top plates, where a is the
 
     I = (cI0 - cI1) / 2 x 0.977 mV x a        Q = (cQ0 - cQ1) / 2 x 0.977 mV x a
 
-For a tone vcm + A sin(2 pi f (t - tI) + phi), where tI is a rising edge of clk_i, I = A sin(phi) and Q = A cos(phi), so the magnitude is hypot(I, Q) and the phase atan2(I, Q). The I to Q spacing is a quarter period, which limits this mode to tones of 250 kHz and below. The record reader bulquad.recover does this arithmetic and checks the tags. chop_en is taken while the sequencer waits for an I0 edge, so a pair never mixes modes.
+For a tone vcm + A sin(2 pi f (t - tI) + phi), where tI is a rising edge of clk_i, I = A sin(phi) and Q = A cos(phi), so the magnitude is hypot(I, Q) and the phase atan2(I, Q). The I to Q spacing is a quarter period, which limits this mode to tones of 250 kHz and below. The record reader bulquad.recover does this arithmetic and checks the tags. A pair that holds a code tagged code_untimed must be discarded. chop_en is taken while the sequencer waits for an I0 edge, so a pair never mixes modes.
 
 **Stand-alone converter (chop_en = 0).** The channel samples on every rising edge of clk_i, chop stays 0, and the codes are plain offset-binary samples of rxin - vcmb. With clk_i at 1 MHz it converts at 1 MS/s. The comparator offset is not cancelled in this mode.
 
-**Reset.** rst_n low clears the sequencer and holds arm low, so the mixer holds, its sample latch stays clear and the boost capacitors recharge. Sampling edges during reset are ignored. arm rises on the first rising edge of clk after release, with the I clock and chop phase 0 selected, and the refresh count starts from there. The first sampling edge may come 200 ns after release, and the first code comes from it, tagged I0.
+**Reset.** rst_n low clears the sequencer and holds arm low, so the mixer holds, its sample latch stays clear and the boost capacitors recharge. Sampling edges during reset are ignored. arm rises on the first rising edge of clk after release, with the I clock and chop phase 0 selected, and the sequencer learns the tone's period and spacing again from the edges that follow. The first sampling edge may come 200 ns after release, and the first code comes from it, tagged I0.
 
 ## Timing
 
@@ -71,18 +73,35 @@ One conversion takes 16 cycles of clk (1 us at 16 MHz).
 |---|---|
 | 0 to 3 | the selected rising edge sets the mixer's sample latch, which opens the switches at once; the sequencer's two-flop synchroniser sees `sampled` and lowers arm |
 | 3 to 14 | eleven decisions; the latch evaluates while clk is high, the decision is registered on the falling edge and the array settles in the low half; sel_q and chop advance one cycle after arm falls |
-| 14 | correction, code_valid, arm rises |
-| 14 to 16 | tracking, at least 125 ns before the next sampling edge |
+| 14 | correction, code_valid; arm rises at once, or when the track window opens |
+| 14 to 16 | tracking, at least 125 ns before the next sampling edge at 1 MS/s |
 
 | Parameter | Min | Typ | Max | Unit | Note |
 |---|---|---|---|---|---|
 | clk frequency | | 16 | | MHz | |
 | clk_i, clk_q high time | 10 | | | ns | square clocks and strobes are both accepted |
 | spacing of sampling edges | 1 | | | us | |
-| tracking before a sampling edge | 125 | | 75 s | ns | the upper end is a 10 mHz tone |
+| tracking before a timed sampling edge | 125 | | 14 | ns, us | M cycles of clk at most, 222 at 10 mHz |
+| L, longest track without the untimed tag | | 50 | | us | 800 clk cycles |
 | sampling delay, clock edge to `sampled` | 0.22 | 0.29 | 0.47 | ns | channel bench, extracted array |
 
 The sampling instant is the raw clock edge through the mixer's own latch, never a resynchronised clock, and the same latch serves I and Q, so its delay shifts both samples alike. A sample is held until the conversion has started, whatever the high time of the clock.
+
+### Track window
+
+The sequencer sees clk_i and clk_q through a toggle flip-flop on each and a two-flop synchroniser into clk, so a strobe of any high time is counted once. It counts the I period P and the I-to-Q spacing D in clk cycles, in counters of 31 bits (134 s). After each conversion it predicts the next sampling edge, Q at tI + D or I at tI + P (in the stand-alone mode always I), and holds arm low until M = 32 + (P >> 23) cycles before it. The second term follows a tone clock whose period drifts by up to 0.12 ppm a period. Where the edge is nearer than M when the conversion ends, arm rises at once.
+
+```
+ clk_i  ________/~~\________________________________________________________/~~\____
+ clk_q  ____________________________/~~\____________________________________________
+ arm    ~~~~~~~~~~\___________/~~~~~~~\_______________________/~~~~~~~~~~~~~~~\_____
+                tI                  tI + D                                  tI + P
+                  conversion  track   conversion  hold        <---- M ---->
+```
+
+In the drawing the Q edge comes less than M after the I conversion ends, so arm rises at once, and the I edge comes more than M after the Q conversion ends, so the mixer holds until the window opens. Until P and D are known, after reset, after a change of chop_en and after an edge of the awaited clock that came while arm was low, arm rises at once and P and D are learnt again from the edges that follow. A track that lasts a whole tone period at a low tone is then longer than L and its code is tagged.
+
+A code is tagged code_untimed when its track was shorter than 2 clk cycles or longer than L = 50 us (800 cycles). A track under 2 cycles leaves vcmb still recovering from the re-arm. L is the longest track that the window bench holds within 0.25 LSB of a 100 ns track at every condition where it runs (fast_hot, and ff and ss at 1.62 V and 125 C); at fast_hot the error is 0.145 LSB after the window-long track of 27.75 us and 0.224 LSB after 50 us. Every pair that holds an untimed code should be discarded. No pair of the channel, strobe, reset, offset or slow-tone benches is untimed.
 
 ## Electrical characteristics
 

@@ -94,6 +94,25 @@ Device voltages above vdd. The first reader of the hold bench looked at Vgs, Vgd
 - The kick capacitors still see up to vin + vdd across the MIM dielectric. The row covers MOSFETs, for which the PDK's model range is given.
 - The refresh sweeps reached the sample latch harder than the hold bench did, with 40 ns strobes and two-cycle holds, and the master stack XMPmstc reached vdd + 0.119 V there, drain to source. The sweeps went with the refresh (Mixer without refresh).
 
+## Mixer without refresh
+
+With the track window no timed track needs a refresh, so the spare boosts, their drive, the refresh gating and the share-pulse shaping were removed, and the switch became the leaf cell bootswitch, placed four times by the mixer. The figures below are from `signoff sim` on the schematic with the extracted array.
+
+- The device-voltage reader read only the MOSFETs written directly in the mixer. It now follows subcircuit instances (xrp.XMS, nodes v(xmix.xrp.g)), so it checks the mixer's 40 devices and the 4 x 18 of the switches, and it fails on a missing include, a wrong port count or an unknown subcircuit.
+- The first window bench started its first track from a different top-plate voltage than the later ones, and a 27.75 us track after a 50 us hold differed by 0.034 LSB at ss from the same track after a 750 ns hold. A sample taken first leaves 0.95 V on topp before every track, and the two now agree within 0.0015 LSB, so the later tracks of the bench each follow a short hold.
+- A 1 us step limit on the quiet tracks gave the same errors within 0.0004 LSB as a 20 ns limit, and a window run takes about 25 CPU seconds.
+- With the refresh gone every row of the window bench was met on the first try at its conditions (0.196 LSB after the window track at fast_hot, L = 40 us), but the same bench at slow_cold put XMNon0b at vdd + 0.103 V from gate to drain, because trackb rising at the sampling edge kicked on0 above vdd. At ss, 1.62 V, -40 C with the passives low, b and z dipped to -0.115 V at track start (xrp.XMZP, drain to source), because the bottom plate was released before the gate had charged. The master node of the sample latch dipped below vss when arm rose (XMPmst, 0.09 to 0.105 V). A row now holds the window bench's device voltages at every corner.
+- Attempts, in order: a 1.5 um MIM capacitor on on0 and on1 with XMPdly0a and XMPdly1a at l 0.3 cleared the first two but put XMPmst at vdd + 0.105 V and raised the ss hold error from 0.016 to 0.074 LSB (reverted). XMNdly0b and XMNdly1b at l 0.3 made the dip worse (0.123 V), because z and on0bd switch on the same slow ramp of on0x, and the weaker device's channel charge pulled on0bd below vss (reverted). XMPdly0a and XMPdly1a at l 0.3 alone cleared the dip (0.098 V at that crossing), but slow_cold stayed at 0.103 V. A pull-down of on0 and on1 twice as wide (w 1.3) and a pull-up half as wide (w 1) took the kick to 0.068 V at typical. A 1 um MIM capacitor on the master node cleared its dip. These three changes are kept.
+- A cascode of w 4 in the switch brought the pass device's gate to drain at fast_hot from 0.0946 to 0.090 V, but raised the error after 40 us from 0.191 to 0.206 LSB. It is w 3.5.
+- With these changes the worst device is 0.0925 V at fast_hot (xrp.XMS, gate to drain, when rxin steps by 0.9 V in 1 ns 20 ns before the last edge), 0.0815 V at slow_cold and 0.0673 V at typical, and at most 0.0815 V at the four crossings. The hold error at fast_hot fell to 0.145 LSB and the error after 50 us is 0.224 LSB there, so L is 50 us (800 clk cycles).
+- At slow_cold the hold error moved from 0.0004 to 0.073 LSB with these changes. At reltol=1e-5 it is 0.023 LSB on both the old and the new netlists, so the move is the solver's tolerance and not the design.
+
+## Power bench
+
+- The window logic took the sequencer's gate netlist from 199 to 611 cells. The first power command bench simulated the gate netlist alone over 3.5 us, two conversions after a first one, and took 25.5 CPU minutes, 24 of them in the gate run, against the 15 of a single run. The gate run costs about 7 CPU minutes a microsecond.
+- The default tolerance of 1e-3 would have saved a third of the gate run, but a conversion then took 10 clk cycles instead of 11 again, as on the first sequencer netlist. Device bypass saved 23 % with the same figure within 0.02 %, and is not used, since bypass broke the operating point of other decks (Run time).
+- Both runs now start earlier (reset released at 50 ns, first sampling edge at 0.3 us) and average over one conversion period, from its sampling edge to the next (0.3 to 1.3 us). In a channel run of 3.35 us the supply power of the first three periods was 0.3976, 0.3969 and 0.3978 mW, so the first period stands for the others. The bench took 10.0 CPU minutes at typical.
+
 ## Mixer and benches
 
 - The pass devices were first nfet_01v8 (L 0.18 um). Body effect moved their on-resistance from 114 to 148 ohm over 0.05 to 0.95 V at slow_cold, a spread of 13 % against the 10 % target. nfet_01v8_lvt devices of the same size give 102 to 118 ohm (7 %), and the channel runs at slow_cold and fast_hot did not change beyond 0.03 % of magnitude.
