@@ -77,13 +77,22 @@ def test_edges_too_close_fail():
         power.pwl("cmp_p", False, [2e-9, 2.1e-9], 1.8)
 
 
-def test_codes_compared():
+def test_codes_compared(monkeypatch):
+    monkeypatch.setattr(power, "WINDOW_S", (1.5e-6, 3.5e-6))
     record = [(1400.0, 500), (2390.0, 612), (3390.0, 700), (4390.0, 20)]
     output = "gate code 612 at 2391.5 ns\ngate code 700 at 3391.5 ns\n"
     assert power.same_codes(record, output) == 2
     with pytest.raises(blocks.SimulationError, match="gave code 701"):
         power.same_codes(record, output.replace("700", "701"))
+    with pytest.raises(blocks.SimulationError, match="gave code 612 at 2591.5"):
+        power.same_codes(record, output.replace("2391.5", "2591.5"))
     with pytest.raises(blocks.SimulationError, match="1 codes from the gate netlist"):
         power.same_codes(record, "gate code 612 at 2391.5 ns\n")
     with pytest.raises(blocks.SimulationError, match="no code"):
         power.same_codes(record, "")
+
+
+def test_codes_of_the_present_window():
+    low, high = (limit * 1e9 for limit in power.WINDOW_S)
+    record = [(low - 100.0, 400), ((low + high) / 2, 612), (high + 100.0, 20)]
+    assert power.same_codes(record, f"gate code 612 at {(low + high) / 2 + 60:.1f} ns\n") == 1
