@@ -20,12 +20,12 @@ committed a over the crossing's own, so the last column is the gain error that a
 
 | Crossing | a | Magnitude error from a |
 |---|---|---|
-| ss_cold_passives_low | 0.95146 | +0.94 % |
-| ff_hot_low_supply_passives_high | 0.96733 | -0.72 % |
-| ff_hot_low_supply_passives_low | 0.95286 | +0.79 % |
+| ss_cold_passives_low | 0.95147 | +0.94 % |
+| ff_hot_low_supply_passives_high | 0.96732 | -0.72 % |
+| ff_hot_low_supply_passives_low | 0.95285 | +0.79 % |
 | tt_hot_low_supply | 0.96053 | -0.01 % |
 
-Run of commit e379bd5, with spice/, benches/, layout/, rtl/ and signoff/*.toml as committed.
+Run of commit e06d7f8, with spice/, benches/, layout/, rtl/ and signoff/*.toml as committed.
 
 ## startup (iref)
 
@@ -49,14 +49,14 @@ Run of commit e379bd5, with spice/, benches/, layout/, rtl/ and signoff/*.toml a
 
 | Corner | Condition | Figures |
 |---|---|---|
-| ss_cold_passives_low |  | tail_vsd_mv=147.18, idd_ua=137.28, pass_gate_v=1.877, dc_gain_db=98.472, unity_hz=3.3963e+07, unity_deg=-116.83, gbw_mhz=33.963, phase_margin_deg=63.167 |
-| ff_hot_low_supply_passives_high |  | tail_vsd_mv=624.62, idd_ua=163.48, pass_gate_v=1.875, dc_gain_db=84.599, unity_hz=1.8348e+07, unity_deg=-107.98, gbw_mhz=18.348, phase_margin_deg=72.025 |
-| ff_hot_low_supply_passives_low |  | tail_vsd_mv=596.42, idd_ua=218.54, pass_gate_v=1.875, dc_gain_db=79.97, unity_hz=2.8203e+07, unity_deg=-110.63, gbw_mhz=28.203, phase_margin_deg=69.366 |
-| tt_hot_low_supply |  | tail_vsd_mv=547.28, idd_ua=187.52, pass_gate_v=1.8759, dc_gain_db=86.656, unity_hz=2.5378e+07, unity_deg=-109.76, gbw_mhz=25.378, phase_margin_deg=70.239 |
+| ss_cold_passives_low |  | tail_vsd_mv=147.18, idd_ua=137.28, pass_gate_v=1.877, dc_gain_db=98.472, unity_hz=3.3971e+07, unity_deg=-116.8, gbw_mhz=33.971, phase_margin_deg=63.204 |
+| ff_hot_low_supply_passives_high |  | tail_vsd_mv=624.62, idd_ua=163.48, pass_gate_v=1.8748, dc_gain_db=84.617, unity_hz=1.8351e+07, unity_deg=-107.95, gbw_mhz=18.351, phase_margin_deg=72.05 |
+| ff_hot_low_supply_passives_low |  | tail_vsd_mv=596.42, idd_ua=218.54, pass_gate_v=1.8748, dc_gain_db=79.981, unity_hz=2.8208e+07, unity_deg=-110.6, gbw_mhz=28.208, phase_margin_deg=69.398 |
+| tt_hot_low_supply |  | tail_vsd_mv=547.28, idd_ua=187.52, pass_gate_v=1.8758, dc_gain_db=86.659, unity_hz=2.5383e+07, unity_deg=-109.73, gbw_mhz=25.383, phase_margin_deg=70.272 |
 
 | Row | Status | Figure |
 |---|---|---|
-| buffer_phase_margin | met on the schematic | 63.1668 deg (at least 60) at ss_cold_passives_low; 4 values from 63.167 to 72.025 |
+| buffer_phase_margin | met on the schematic | 63.2043 deg (at least 60) at ss_cold_passives_low; 4 values from 63.204 to 72.05 |
 
 ## mixer (mixer, on-resistance)
 
@@ -64,21 +64,25 @@ Run of commit e379bd5, with spice/, benches/, layout/, rtl/ and signoff/*.toml a
 
 | Corner | Condition | Figures |
 |---|---|---|
-| ss_cold_passives_low |  | ia=8.577e-05..0.00010029, va=0.060029..0.95858, vt=0.070029..0.96858, ron_mv50=99.707, ron_mv150=101.82, ron_mv250=103.86, ron_mv350=105.81, ron_mv450=107.71, ron_mv550=109.55, ron_mv650=111.35, ron_mv750=113.11, ron_mv850=114.85, ron_mv950=116.59, ron_max=116.59, ron_min=99.707, ron_spread_pct=7.8055 |
-| ff_hot_low_supply_passives_high |  | ia=6.1308e-05..6.6788e-05, va=0.056691..0.95613, vt=0.066691..0.96613, ron_mv50=149.73, ron_mv150=152.13, ron_mv250=154.35, ron_mv350=156.46, ron_mv450=158.45, ron_mv550=160.3, ron_mv650=161.78, ron_mv750=162.69, ron_mv850=163, ron_mv950=163.11, ron_max=163.11, ron_min=149.73, ron_spread_pct=4.2785 |
-| ff_hot_low_supply_passives_low |  | ia=5.9747e-05..6.5935e-05, va=0.056606..0.95598, vt=0.066606..0.96598, ron_mv50=151.66, ron_mv150=154.39, ron_mv250=156.91, ron_mv350=159.31, ron_mv450=161.57, ron_mv550=163.66, ron_mv650=165.38, ron_mv750=166.51, ron_mv850=167.05, ron_mv950=167.37, ron_max=167.37, ron_min=151.66, ron_spread_pct=4.9234 |
-| tt_hot_low_supply |  | ia=5.4899e-05..6.1505e-05, va=0.056153..0.95549, vt=0.066153..0.96549, ron_mv50=162.59, ron_mv150=165.64, ron_mv250=168.53, ron_mv350=171.3, ron_mv450=173.97, ron_mv550=176.54, ron_mv650=178.87, ron_mv750=180.75, ron_mv850=181.61, ron_mv950=182.15, ron_max=182.15, ron_min=162.59, ron_spread_pct=5.6749 |
+| ss_cold_passives_low |  | ia=8.728e-05..0.0001014, va=0.060148..0.95874, vt=0.070148..0.96874, ron_mv50=98.615, ron_mv150=100.87, ron_mv250=102.83, ron_mv350=104.62, ron_mv450=106.6, ron_mv550=108.51, ron_mv650=110.17, ron_mv750=111.42, ron_mv850=113.14, ron_mv950=114.57, ron_max=114.57, ron_min=98.615, ron_spread_pct=7.4855 |
+| ff_hot_low_supply_passives_high |  | ia=6.2774e-05..6.7944e-05, va=0.056785..0.9564, vt=0.066785..0.9664, ron_mv50=147.18, ron_mv150=149.51, ron_mv250=152.86, ron_mv350=154.61, ron_mv450=156.72, ron_mv550=157.96, ron_mv650=158.09, ron_mv750=159.3, ron_mv850=159.05, ron_mv950=159.06, ron_max=159.3, ron_min=147.18, ron_spread_pct=3.9555 |
+| ff_hot_low_supply_passives_low |  | ia=6.1433e-05..6.7385e-05, va=0.056781..0.95619, vt=0.066781..0.96619, ron_mv50=148.4, ron_mv150=151.48, ron_mv250=153.44, ron_mv350=155.83, ron_mv450=157.75, ron_mv550=159.77, ron_mv650=161.44, ron_mv750=162.1, ron_mv850=162.37, ron_mv950=162.78, ron_max=162.78, ron_min=148.4, ron_spread_pct=4.6202 |
+| tt_hot_low_supply |  | ia=5.6381e-05..6.2532e-05, va=0.056214..0.95561, vt=0.066214..0.96561, ron_mv50=159.92, ron_mv150=163.49, ron_mv250=166.59, ron_mv350=168.72, ron_mv450=171.08, ron_mv550=173.43, ron_mv650=175.47, ron_mv750=176.8, ron_mv850=177.37, ron_mv950=177.27, ron_max=177.37, ron_min=159.92, ron_spread_pct=5.1731 |
 
-## hold_crossing (mixer, 20 us track)
+| Row | Status | Figure |
+|---|---|---|
+| ron_spread | met on the schematic | 7.485522 % (at most 10) at ss_cold_passives_low; 4 values from 3.9555 to 7.4855 |
+
+## hold_crossing (mixer, window and longer tracks)
 
 `signoff sim benches/crossings.toml hold_crossing --corner ss_cold_passives_low,ff_hot_low_supply_passives_high,ff_hot_low_supply_passives_low,tt_hot_low_supply --out build/record/crossings/hold_crossing -j 8`
 
 | Corner | Condition | Figures |
 |---|---|---|
-| ss_cold_passives_low |  | long_p=0.94788, long_n=0.49832, short_p=0.94795, short_n=0.49835, grp=1.5717, gcn=1.9876, vrx=0.05, vcb=0.5, long_lsb=460.35, short_lsb=460.38, hold_error_lsb=0.033997, vgs_rp_end_v=1.5217, vgs_cn_end_v=1.4876, max_vgs_v=1.7173, max_vgd_v=1.7173, max_vds_v=1.7173, max_vgb_v=1.7167, max_vdb_v=1.7173, max_vsb_v=1.6823, overstress_v=0.0973 |
-| ff_hot_low_supply_passives_high |  | long_p=0.94694, long_n=0.49835, short_p=0.94702, short_n=0.49836, grp=1.5862, gcn=1.986, vrx=0.050011, vcb=0.50001, long_lsb=459.36, short_lsb=459.43, hold_error_lsb=0.064205, vgs_rp_end_v=1.5362, vgs_cn_end_v=1.4859, max_vgs_v=1.6898, max_vgd_v=1.6966, max_vds_v=1.6898, max_vgb_v=1.6726, max_vdb_v=1.6898, max_vsb_v=1.6543, overstress_v=0.0766 |
-| ff_hot_low_supply_passives_low |  | long_p=0.9475, long_n=0.49788, short_p=0.94759, short_n=0.49789, grp=1.5801, gcn=1.963, vrx=0.050011, vcb=0.50001, long_lsb=460.41, short_lsb=460.5, hold_error_lsb=0.094822, vgs_rp_end_v=1.5301, vgs_cn_end_v=1.463, max_vgs_v=1.6896, max_vgd_v=1.6896, max_vds_v=1.6896, max_vgb_v=1.6674, max_vdb_v=1.6896, max_vsb_v=1.6544, overstress_v=0.0696 |
-| tt_hot_low_supply |  | long_p=0.94708, long_n=0.49815, short_p=0.94716, short_n=0.49817, grp=1.5807, gcn=1.9843, vrx=0.050002, vcb=0.5, long_lsb=459.71, short_lsb=459.77, hold_error_lsb=0.059392, vgs_rp_end_v=1.5307, vgs_cn_end_v=1.4843, max_vgs_v=1.6933, max_vgd_v=1.6935, max_vds_v=1.6933, max_vgb_v=1.6848, max_vdb_v=1.6933, max_vsb_v=1.6602, overstress_v=0.0735 |
+| ss_cold_passives_low |  | p=0.94788..0.94789, n=0.49826..0.49826, reference_lsb=460.42, first_hold_effect_lsb=0.0001024, hold_error_lsb=0.0001024, hold_error_27p75us_lsb=0.0002048, hold_error_35us_lsb=0.0002048, hold_error_40us_lsb=0.0002048, hold_error_50us_lsb=0.0001024, hold_error_100us_lsb=0.0001024, hold_error_200us_lsb=0.000512, hold_error_500us_lsb=0.0018432, track_limit_us=500, max_vgs_v=1.7015, max_vgd_v=1.7015, max_vds_v=1.7015, max_vgb_v=1.6599, max_vdb_v=1.7015, max_vsb_v=1.5702, overstress_v=0.0815 |
+| ff_hot_low_supply_passives_high |  | p=0.94711..0.94714, n=0.4983..0.4987, reference_lsb=459.59, first_hold_effect_lsb=5.6843e-14, hold_error_lsb=0.015974, hold_error_27p75us_lsb=0.015974, hold_error_35us_lsb=0.024269, hold_error_40us_lsb=0.031744, hold_error_50us_lsb=0.044237, hold_error_100us_lsb=0.10209, hold_error_200us_lsb=0.19968, hold_error_500us_lsb=0.39148, track_limit_us=200, max_vgs_v=1.6802, max_vgd_v=1.682, max_vds_v=1.6802, max_vgb_v=1.6428, max_vdb_v=1.6802, max_vsb_v=1.5704, overstress_v=0.062 |
+| ff_hot_low_supply_passives_low |  | p=0.94738..0.94745, n=0.49777..0.49843, reference_lsb=460.47, first_hold_effect_lsb=5.6843e-14, hold_error_lsb=0.10035, hold_error_27p75us_lsb=0.10035, hold_error_35us_lsb=0.12186, hold_error_40us_lsb=0.13619, hold_error_50us_lsb=0.16302, hold_error_100us_lsb=0.27843, hold_error_200us_lsb=0.45128, hold_error_500us_lsb=0.74414, track_limit_us=50, max_vgs_v=1.679, max_vgd_v=1.679, max_vds_v=1.679, max_vgb_v=1.6494, max_vdb_v=1.679, max_vsb_v=1.5704, overstress_v=0.059 |
+| tt_hot_low_supply |  | p=0.94716..0.94718, n=0.49809..0.49843, reference_lsb=459.87, first_hold_effect_lsb=0.0001024, hold_error_lsb=0.028774, hold_error_27p75us_lsb=0.028672, hold_error_35us_lsb=0.035942, hold_error_40us_lsb=0.040755, hold_error_50us_lsb=0.050381, hold_error_100us_lsb=0.095334, hold_error_200us_lsb=0.17285, hold_error_500us_lsb=0.3585, track_limit_us=200, max_vgs_v=1.6826, max_vgd_v=1.6826, max_vds_v=1.6826, max_vgb_v=1.6514, max_vdb_v=1.6826, max_vsb_v=1.5704, overstress_v=0.0626 |
 
 ## dac_step (cdac_array and cdac_driver)
 
@@ -86,10 +90,10 @@ Run of commit e379bd5, with spice/, benches/, layout/, rtl/ and signoff/*.toml a
 
 | Corner | Condition | Figures |
 |---|---|---|
-| ss_cold_passives_low |  | p0=0.49833, n0=0.4991, p1=0.48329, n1=0.49892, p2=0.48313, n2=0.48388, vr=0.5, gain_p=0.95099, gain_n=0.95193, transfer_gain=0.95146 |
-| ff_hot_low_supply_passives_high |  | p0=0.49845, n0=0.49895, p1=0.48321, n1=0.49882, p2=0.48308, n2=0.48357, vr=0.5, gain_p=0.967, gain_n=0.96767, transfer_gain=0.96733 |
-| ff_hot_low_supply_passives_low |  | p0=0.49783, n0=0.49847, p1=0.48276, n1=0.49828, p2=0.48258, n2=0.4832, vr=0.5, gain_p=0.95238, gain_n=0.95333, transfer_gain=0.95286 |
-| tt_hot_low_supply |  | p0=0.4982, n0=0.49866, p1=0.48304, n1=0.4985, p2=0.48289, n2=0.48333, vr=0.5, gain_p=0.96014, gain_n=0.96092, transfer_gain=0.96053 |
+| ss_cold_passives_low |  | p0=0.49823, n0=0.499, p1=0.4832, n1=0.49882, p2=0.48303, n2=0.48378, vr=0.5, gain_p=0.951, gain_n=0.95193, transfer_gain=0.95147 |
+| ff_hot_low_supply_passives_high |  | p0=0.49838, n0=0.49881, p1=0.48313, n1=0.49868, p2=0.48301, n2=0.48343, vr=0.5, gain_p=0.967, gain_n=0.96765, transfer_gain=0.96732 |
+| ff_hot_low_supply_passives_low |  | p0=0.49771, n0=0.49829, p1=0.48264, n1=0.49809, p2=0.48246, n2=0.48302, vr=0.5, gain_p=0.95238, gain_n=0.95332, transfer_gain=0.95285 |
+| tt_hot_low_supply |  | p0=0.49811, n0=0.4985, p1=0.48295, n1=0.49834, p2=0.4828, n2=0.48318, vr=0.5, gain_p=0.96014, gain_n=0.96093, transfer_gain=0.96053 |
 
 ## comparator (preamp and strongarm)
 
@@ -112,14 +116,14 @@ Run of commit e379bd5, with spice/, benches/, layout/, rtl/ and signoff/*.toml a
 
 | Corner | Condition | Figures |
 |---|---|---|
-| ss_cold_passives_low | temp=125 | noise_mv=0.30712, noise_50k_mv=0.30505, sampler_mv=0.23917, sampler_50k_mv=0.23689, preamp_mv=0.19265, preamp_50k_mv=0.1922, preamp_worst_cm=0.03, preamp_gain=7.5137 |
-| ff_hot_low_supply_passives_high | temp=125 | noise_mv=0.30983, noise_50k_mv=0.30663, sampler_mv=0.23214, sampler_50k_mv=0.22826, preamp_mv=0.2052, preamp_50k_mv=0.20474, preamp_worst_cm=0.03, preamp_gain=6.315 |
-| ff_hot_low_supply_passives_low | temp=125 | noise_mv=0.33366, noise_50k_mv=0.3307, sampler_mv=0.25522, sampler_50k_mv=0.25167, preamp_mv=0.21493, preamp_50k_mv=0.21452, preamp_worst_cm=0.03, preamp_gain=6.299 |
-| tt_hot_low_supply | temp=125 | noise_mv=0.30427, noise_50k_mv=0.30179, sampler_mv=0.23236, sampler_50k_mv=0.22951, preamp_mv=0.19644, preamp_50k_mv=0.19597, preamp_worst_cm=0.03, preamp_gain=7.0936 |
+| ss_cold_passives_low | temp=125 | noise_mv=0.30725, noise_50k_mv=0.30519, sampler_mv=0.23934, sampler_50k_mv=0.23706, preamp_mv=0.19265, preamp_50k_mv=0.1922, preamp_worst_cm=0.03, preamp_gain=7.5137 |
+| ff_hot_low_supply_passives_high | temp=125 | noise_mv=0.30994, noise_50k_mv=0.30673, sampler_mv=0.23228, sampler_50k_mv=0.2284, preamp_mv=0.2052, preamp_50k_mv=0.20475, preamp_worst_cm=0.03, preamp_gain=6.315 |
+| ff_hot_low_supply_passives_low | temp=125 | noise_mv=0.33376, noise_50k_mv=0.33079, sampler_mv=0.25535, sampler_50k_mv=0.2518, preamp_mv=0.21493, preamp_50k_mv=0.21452, preamp_worst_cm=0.03, preamp_gain=6.299 |
+| tt_hot_low_supply | temp=125 | noise_mv=0.30438, noise_50k_mv=0.30191, sampler_mv=0.23252, sampler_50k_mv=0.22967, preamp_mv=0.19643, preamp_50k_mv=0.19597, preamp_worst_cm=0.03, preamp_gain=7.0936 |
 
 | Row | Status | Figure |
 |---|---|---|
-| input_noise | met on the schematic | 0.3336646 mVrms (at most 0.6) at ff_hot_low_supply_passives_low temp=125; 4 values from 0.30427 to 0.33366 |
+| input_noise | met on the schematic | 0.3337594 mVrms (at most 0.6) at ff_hot_low_supply_passives_low temp=125; 4 values from 0.30438 to 0.33376 |
 
 ## channel (whole channel at ff_hot_low_supply_passives_high)
 
