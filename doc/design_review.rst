@@ -145,7 +145,7 @@ The channel as signed off was read once more by a reviewer who had the specifica
    * - M
      - CI took 6,013 s of the 7,200 s in which a landing is accepted, and 665 CPU minutes. The mixer's refresh counter cost a factor of 1.7 on every whole-channel run and reltol=1e-4 another 1.6.
      - medium
-     - The refresh is counted in the sequencer (registered outputs recharge and share, counting while arm is high), and the mixer only gates them by track. The whole-channel benches run at the default tolerance with a 10 ns step limit on KLU, which gave the same codes as reltol=1e-4. The power bench runs at reltol=3e-4, where the standard cells stay correct. Device bypass, tried for every deck, broke the operating point of the stability, noise and offset decks in the CI run of ed8cc7a and is off again. Clean-clone CI runs of 27f5cc9 and d7e4c46, with the same decks and figures, took 196.1 and 219.8 CPU minutes (1,970 and 2,219 s on 8 cores) against the budget of 200, which stays open in signoff/pending (ci_time); the longest single run, the power bench, took 11.1 CPU minutes, and `make channel` takes 4.7.
+     - The refresh was counted in the sequencer (registered outputs recharge and share, counting while arm is high), and the mixer only gated them by track, until the refresh went (case R). The whole-channel benches run at the default tolerance with a 10 ns step limit on KLU, which gave the same codes as reltol=1e-4. The power bench runs at reltol=3e-4, where the standard cells stay correct. Device bypass, tried for every deck, broke the operating point of the stability, noise and offset decks in the CI run of ed8cc7a and is off again. Clean-clone CI runs of 27f5cc9 and d7e4c46 took 196.1 and 219.8 CPU minutes (1,970 and 2,219 s on 8 cores) against the budget of 200. With the refresh gone (case R) a clean-clone run of 8f9a191 took 115.7 CPU minutes and 1,263 s; its longest single run, the power bench, took 11.4 minutes, and `make channel` takes 2.4 CPU minutes.
      - the CPU time that .ci/run prints; the CPU time of make channel
    * - N
      - The one transfer gain measured at typical against a at ss, 1.62 V, -40 C with the passives low was estimated to give 1.83 to 2.03 % of magnitude error there, and the channel had run only at the favourable crossing.

@@ -21,7 +21,7 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's own devic
 
 ## Results
 
-The table is the specification table of `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 27f5cc9 (`.ci/run`, exit 0 in 1,970 s on 8 cores and 196.1 CPU minutes). An earlier clean-clone run of 6335c23, which differs in the documents, a Makefile comment, benches/record.py and signoff/pending only, gave the same figures in every row, and so did the run of d7e4c46, which took 219.8 CPU minutes and 2,219 s. The CPU time thus moves by about 10 % between runs of the same decks and is not within the 200-minute budget with margin (ci_time in signoff/pending). Every whole-circuit bench, and the hold, edge-sweep, refresh-sweep, noise and stability benches, simulate the extracted CDAC array with the schematics of the other blocks, which carry junction areas and estimated wire loads. The reference and comparator benches simulate schematics only. The model rows come from the numpy and scipy model, whose parameters the model bench measures at the same corner by block runs on the same netlists. The power bench simulates the synthesised sequencer at transistor level on the PDK's standard-cell netlists, which have no junction areas. The offset is read from codes, so it moves in steps of half an LSB (0.49 mV), and the bench prints the buffer's output error in both chop states beside it. signoff words every status as "on the schematic" because some blocks of each bench are schematics.
+The table is the specification table of `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 8f9a191 (`.ci/run`, exit 0 in 1,263 s on 8 cores and 115.7 CPU minutes). Every row is met, the three planted faults of this configuration are caught, and the verdict is SIGNOFF PASS. Every whole-circuit bench, and the window, edge-sweep, noise and stability benches, simulate the extracted CDAC array with the schematics of the other blocks, which carry junction areas and estimated wire loads. The reference, comparator and mixer benches simulate schematics only. The model rows come from the numpy and scipy model, whose parameters the model bench measures at the same corner by block runs on the same netlists. The power row adds the sequencer's gate netlist alone at transistor level on the PDK's standard-cell netlists, which have no junction areas. The offset is read from codes, so it moves in steps of half an LSB (0.49 mV), and the bench prints the buffer's output error in both chop states beside it. signoff words every status as "on the schematic" because some blocks of each bench are schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|
@@ -29,49 +29,47 @@ The table is the specification table of `signoff run signoff/bulquad.toml` as CI
 | Recovered phase error, typical (transistors) | at most 1 | 0.12152 | deg | typical | 0.12152 | 0.12152 | met on the schematic | extracted array, other blocks schematic |
 | Recovered magnitude error, every corner (transistors) | at most 2 | 0.89997 | % | slow_cold | 0.21649 | 0.89997 | met on the schematic | extracted array, other blocks schematic |
 | Recovered phase error, every corner (transistors) | at most 2 | 0.12901 | deg | slow_cold | 0.089524 | 0.12901 | met on the schematic | extracted array, other blocks schematic |
-| Residual input offset after chopping, before trim (transistors, mismatch) | at most 2 | 0.93789 | mV | typical sample 1 | 0.46895 | 0.93789 | met on the schematic | extracted array, other blocks schematic |
-| Input-referred analog noise per conversion at 125 C (transistors, .noise estimate) | at most 0.6 | 0.33001 | mVrms | fast_hot temp=125 | 0.28814 | 0.33001 | met on the schematic | extracted array, other blocks schematic |
-| Power at 1 MS/s (transistors) | at most 1.8 | 0.41976 | mW | typical | 0.41976 | 0.41976 | met on the schematic | extracted array, other blocks schematic |
-| Common-mode buffer phase margin with its sampler and CDAC load (transistors) | at least 60 | 66.063 | deg | typical | 66.063 | 68.725 | met on the schematic | extracted array, other blocks schematic |
+| Residual input offset after chopping, before trim (transistors, mismatch) | at most 2 | 0.93789 | mV | typical sample 5 | 0.46895 | 0.93789 | met on the schematic | extracted array, other blocks schematic |
+| Input-referred analog noise per conversion at 125 C (transistors, .noise estimate) | at most 0.6 | 0.33008 | mVrms | fast_hot temp=125 | 0.28829 | 0.33008 | met on the schematic | extracted array, other blocks schematic |
+| Power at 1 MS/s (transistors) | at most 1.8 | 0.45604 | mW | typical | 0.45604 | 0.45604 | met on the schematic | extracted array, other blocks schematic; the sequencer's gates alone |
+| Common-mode buffer phase margin with its sampler and CDAC load (transistors) | at least 60 | 66.094 | deg | typical | 66.094 | 68.756 | met on the schematic | extracted array, other blocks schematic |
 | Current reference start-up: time from the start of a 20 us supply ramp to 90 % of final current (transistors) | at most 30 | 17.543 | us | slow_cold | 15.155 | 17.543 | met on the schematic | schematic |
 | Current reference output current after the slow supply ramp (transistors) | at least 2 | 7.0765 | uA | slow_cold | 7.0765 | 15.496 | met on the schematic | schematic |
-| SNDR at 1 MS/s in the stand-alone mode (chop held), -1 dBFS tone near Nyquist (model) | at least 50 | 57.12 | dB | fast_hot | 57.12 | 59.2 | met on the schematic | model |
-| Dynamic range: full-scale amplitude over rms noise of the I part averaged over 4096 chopped pairs, worst tone of 10 mHz to 250 kHz (model) | at least 90 | 100.23 | dB | fast_hot | 100.23 | 101.64 | met on the schematic | model |
-| SNDR stretch goal, same conditions (model) | at least 54 | 57.12 | dB | fast_hot | 57.12 | 59.2 | met on the schematic (stretch) | model |
-| Dynamic range stretch goal, worst tone of 10 mHz to 250 kHz (model) | at least 96 | 100.23 | dB | fast_hot | 100.23 | 101.64 | met on the schematic (stretch) | model |
-| Model against transistors on the recovered magnitude of the 250 kHz tone | at most 1 | 0.1026 | % | slow_cold | 0.058044 | 0.1026 | met on the schematic | model and extracted array |
+| SNDR at 1 MS/s in the stand-alone mode (chop held), -1 dBFS tone near Nyquist (model) | at least 50 | 57.024 | dB | fast_hot | 57.024 | 59.126 | met on the schematic | model |
+| Dynamic range: full-scale amplitude over rms noise of the I part averaged over 4096 chopped pairs, worst tone of 10 mHz to 250 kHz (model) | at least 90 | 100.11 | dB | fast_hot | 100.11 | 102.17 | met on the schematic | model |
+| SNDR stretch goal, same conditions (model) | at least 54 | 57.024 | dB | fast_hot | 57.024 | 59.126 | met on the schematic (stretch) | model |
+| Dynamic range stretch goal, worst tone of 10 mHz to 250 kHz (model) | at least 96 | 100.11 | dB | fast_hot | 100.11 | 102.17 | met on the schematic (stretch) | model |
+| Model against transistors on the recovered magnitude of the 250 kHz tone | at most 1 | 0.1026 | % | slow_cold | 0 | 0.1026 | met on the schematic | model and extracted array |
 | Sequencer self-checking bench: corrected codes off by more than 0.5 LSB, or a wrong chop order | at most 0 | 0 | count | typical | 0 | 0 | met | RTL in Icarus |
 | Distinct output codes checked by the sequencer bench | at least 1024 | 1024 | count | typical | 1024 | 1024 | met | RTL in Icarus |
 | Outputs unknown after reset in Icarus | at most 0 | 0 | count | typical | 0 | 0 | met | RTL in Icarus |
-| Worst setup slack of the routed sequencer, slow and fast corners with a 5 % derate | at least 0 | 1.9253 | ns | typical | 1.9253 | 1.9253 | met | routed on sky130hd |
-| Worst hold slack of the routed sequencer, slow and fast corners with a 5 % derate | at least 0 | 0.0939 | ns | typical | 0.0939 | 0.0939 | met | routed on sky130hd |
+| Worst setup slack of the routed sequencer, slow and fast corners with a 5 % derate | at least 0 | 1.8848 | ns | typical | 1.8848 | 1.8848 | met | routed on sky130hd |
+| Worst hold slack of the routed sequencer, slow and fast corners with a 5 % derate | at least 0 | 0.0969 | ns | typical | 0.0969 | 0.0969 | met | routed on sky130hd |
 | Detailed-route and antenna violations of the routed sequencer | at most 0 | 0 | count | typical | 0 | 0 | met | routed on sky130hd |
-| Core area of the routed sequencer (reported) | no limit | 6277.3 | um2 | typical | 6277.3 | 6277.3 | measured (stretch) | routed on sky130hd |
-| Sample of a step 20 ns before the edge after a 20 us track, against a 100 ns track (transistors) | at most 0.5 | 0.1449 | LSB | fast_hot | 0.1449 | 0.1449 | met on the schematic | extracted array, other blocks schematic |
-| Same as hold_error at 1.62 V and 125 C (transistors) | at most 0.5 | 0.14111 | LSB | slow_cold temp=125 vdd=1.62 | 0.094822 | 0.14111 | met on the schematic | extracted array, other blocks schematic |
-| Largest voltage across two terminals of any mixer MOSFET over the hold run, less vdd; gate to bulk of a conducting switch excepted (transistors) | at most 0.1 | 0.0895 | V | fast_hot | 0.0895 | 0.0895 | met on the schematic | extracted array, other blocks schematic |
-| Same as device_voltage_hold at 1.62 V and 125 C (transistors) | at most 0.1 | 0.0783 | V | slow_cold temp=125 vdd=1.62 | 0.0696 | 0.0783 | met on the schematic | extracted array, other blocks schematic |
-| Held sample against quiet tracks, sampling edge every 0.5 ns within 10 ns of the start of recharge, after several refresh periods (transistors) | at most 0.25 | 0.095676 | LSB | fast_hot | 0.033041 | 0.095676 | met on the schematic | extracted array, other blocks schematic |
-| Largest voltage across two terminals of any mixer MOSFET over the refresh sweep about the start of recharge, less vdd; gate to bulk of a conducting switch excepted (transistors) | at most 0.1 | 0.2345 | V | slow_cold | 0.0889 | 0.2345 | missed on the schematic | extracted array, other blocks schematic |
-| Held sample against quiet tracks, sampling edge every 0.5 ns within 10 ns of the end of recharge, when the spare boosts are re-boosted from rxin, after several refresh periods (transistors) | at most 0.25 | 0.6185 | LSB | fast_hot | 0.32413 | 0.6185 | missed on the schematic | extracted array, other blocks schematic |
-| Largest voltage across two terminals of any mixer MOSFET over the refresh sweep about the end of recharge, when the spare boosts are re-boosted from rxin, less vdd; gate to bulk of a conducting switch excepted (transistors) | at most 0.1 | 0.2345 | V | slow_cold | 0.1177 | 0.2345 | missed on the schematic | extracted array, other blocks schematic |
-| Held sample against quiet tracks, sampling edge every 0.5 ns within 10 ns of the share pulse, after several refresh periods (transistors) | at most 0.25 | 0.039356 | LSB | slow_cold | 0.033929 | 0.039356 | met on the schematic | extracted array, other blocks schematic |
-| Largest voltage across two terminals of any mixer MOSFET over the refresh sweep about the share pulse, less vdd; gate to bulk of a conducting switch excepted (transistors) | at most 0.1 | 0.2345 | V | slow_cold | 0.1193 | 0.2345 | missed on the schematic | extracted array, other blocks schematic |
-| Held sample against its mean over 16 sampling-edge phases across one clk period at 1 MS/s (transistors) | at most 0.25 | 0.0008512 | LSB | typical | 0.0005632 | 0.0008512 | met on the schematic | extracted array, other blocks schematic |
+| Core area of the routed sequencer (reported) | no limit | 17964 | um2 | typical | 17964 | 17964 | measured (stretch) | routed on sky130hd |
+| Sample of a step 20 ns before the edge after a 50 us hold and a 27.75 us track (2 M at 10 mHz), against a 100 ns track (transistors) | at most 0.5 | 0.14531 | LSB | fast_hot | 0.14531 | 0.14531 | met on the schematic | extracted array, other blocks schematic |
+| Same as hold_error at 1.62 V and 125 C (transistors) | at most 0.5 | 0.10035 | LSB | fast_hot temp=125 vdd=1.62 | 0.0011264 | 0.10035 | met on the schematic | extracted array, other blocks schematic |
+| Largest voltage across two terminals of any MOSFET of the mixer and its four bootstrapped switches over the window run (tracks of 0.1 to 500 us), less vdd; gate to bulk of a conducting switch excepted (transistors) | at most 0.1 | 0.0925 | V | fast_hot | 0.0925 | 0.0925 | met on the schematic | extracted array, other blocks schematic |
+| Same as device_voltage_hold at 1.62 V and 125 C (transistors) | at most 0.1 | 0.0615 | V | slow_cold temp=125 vdd=1.62 | 0.059 | 0.0615 | met on the schematic | extracted array, other blocks schematic |
+| Same as device_voltage_hold at every corner (transistors) | at most 0.1 | 0.0925 | V | fast_hot | 0.0673 | 0.0925 | met on the schematic | extracted array, other blocks schematic |
+| Longest track of the window bench within 0.25 LSB of a 100 ns track, against L = 50 us (800 clk cycles), beyond which the sequencer tags a sample untimed (transistors) | at least 50 | 50 | us | fast_hot | 50 | 50 | met on the schematic | extracted array, other blocks schematic |
+| Same as track_limit at 1.62 V and 125 C (transistors) | at least 50 | 50 | us | fast_hot temp=125 vdd=1.62 | 50 | 500 | met on the schematic | extracted array, other blocks schematic |
+| Held sample against its mean over 16 sampling-edge phases across one clk period at 1 MS/s (transistors) | at most 0.25 | 0.0024384 | LSB | fast_hot | 0.0004352 | 0.0024384 | met on the schematic | extracted array, other blocks schematic |
+| Pass-gate on-resistance of the rxin switch from 0.05 to 0.95 V, (largest - least) / (largest + least) (transistors) | at most 10 | 6.7038 | % | slow_cold | 2.9377 | 6.7038 | met on the schematic | schematic |
 | Recovered magnitude error with 20 ns strobes on clk_i and clk_q, typical (transistors) | at most 1 | 0.21649 | % | typical | 0.21649 | 0.21649 | met on the schematic | extracted array, other blocks schematic |
 | Recovered phase error with 20 ns strobes on clk_i and clk_q, typical (transistors) | at most 1 | 0.12152 | deg | typical | 0.12152 | 0.12152 | met on the schematic | extracted array, other blocks schematic |
+| Recovered magnitude error of a 125 kHz tone whose I tracks the window opens, typical (transistors) | at most 1 | 0.15804 | % | typical | 0.15804 | 0.15804 | met on the schematic | extracted array, other blocks schematic |
+| Recovered phase error of a 125 kHz tone whose I tracks the window opens, typical (transistors) | at most 1 | 0.063188 | deg | typical | 0.063188 | 0.063188 | met on the schematic | extracted array, other blocks schematic |
 | Comparator offset against input common mode, largest deviation from its best straight line over 0.03 to 0.47 V (transistors, mismatch) | at most 0.49 | 0.058 | mV | fast_hot sample 10 | 0.00014827 | 0.058 | met on the schematic | schematic |
-| SNDR at 1 MS/s in the stand-alone mode, -1 dBFS tone near Nyquist, at slow_cold (model) | at least 50 | 59.2 | dB | slow_cold | 59.2 | 59.2 | met on the schematic | model |
+| SNDR at 1 MS/s in the stand-alone mode, -1 dBFS tone near Nyquist, at slow_cold (model) | at least 50 | 59.126 | dB | slow_cold | 59.126 | 59.126 | met on the schematic | model |
 | Recovered magnitude error of the first chopped pair after reset, with sampling edges during reset (transistors) | at most 2 | 0.89997 | % | slow_cold | 0.21649 | 0.89997 | met on the schematic | extracted array, other blocks schematic |
 | Recovered phase error of the first chopped pair after reset, with sampling edges during reset (transistors) | at most 2 | 0.12901 | deg | slow_cold | 0.089524 | 0.12901 | met on the schematic | extracted array, other blocks schematic |
 
-Four rows are missed, and signoff/pending lists each with its figure: the sweep about the end of recharge (0.32 to 0.62 LSB against 0.25) and the largest device voltage in the three refresh sweeps (vdd + 0.23 V at slow_cold against vdd + 0.1 V). The planted fault rxin_boost_small, a boost capacitor of 3 um in place of 11 um on the rxin gates, is not caught by sndr_slow_cold (55.6 dB against 50). It failed the run of 6335c23; signoff/pending lists it now, and the verdict of the run of 27f5cc9 is SIGNOFF OPEN.
+The crossings configuration, signoff/crossings.toml, gave SIGNOFF PASS in the same run: 0.627 % and 0.090 deg at ss, 1.62 V, -40 C and 0.729 % and 0.123 deg at ff, 1.62 V, 125 C, both with resistors and capacitors at their low corner (limits 2 % and 2 deg).
 
-The crossings configuration, signoff/crossings.toml, gave SIGNOFF PASS in the same run: 0.627 % and 0.090 deg at ss, 1.62 V, -40 C and at ff, 1.62 V, 125 C, both with resistors and capacitors at their low corner (limits 2 % and 2 deg).
+The drawn array has its own configuration, signoff/cdac_array.toml, which the same CI run signed off as SIGNOFF PASS: zero DRC errors in the PDK's KLayout deck and in Magic's full rules, an LVS match, every bank weight of the extracted array within 0.093 LSB of its unit count over 10 mismatch samples at each corner (limit 0.5), an area of 35,547 um2, and the planted layout fault caught.
 
-The drawn array has its own configuration, signoff/cdac_array.toml, which the same CI run signed off as SIGNOFF PASS: zero DRC errors in the PDK's KLayout deck and in Magic's full rules, an LVS match, every bank weight of the extracted array within 0.093 LSB of its unit count over 10 mismatch samples at each corner (limit 0.5), an area of 35,547 um2, and the planted layout fault caught (1.06 LSB).
-
-Only SIGNOFF PASS is signed off. The open items are listed in signoff/pending, and doc/datasheet.md gives the figures by corner with their conditions and curves.
+The longest single runs of that CI run, from the times of their run folders: power 11.4 minutes, the flow 6.7 (on two cores), each model run 4.3 or less, slow_tone 3.3, each channel run 2.8 or less. Only SIGNOFF PASS is signed off. The open items, among them the parts of the plan that are not built yet, are listed in signoff/pending, and doc/datasheet.md gives the figures by corner with their conditions and curves.
 
 ## Quick start
 
@@ -82,7 +80,7 @@ make channel   # tone recovery at typical: prints i_mv, q_mv, magnitude_mv, phas
 make test      # pytest on the I/Q extraction, the model and the transfer gain reader
 ```
 
-`make channel` draws the CDAC array, simulates the whole channel at the typical corner through `signoff sim` (4.7 CPU minutes and 296 s on commit 27f5cc9, with CI running beside it), and reads the record of tagged codes that the sequencer wrote.
+`make channel` draws the CDAC array, simulates the whole channel at the typical corner through `signoff sim` (2.4 CPU minutes and 147 s for `make channel` in the clean clone of commit 8f9a191 after its CI run), and reads the record of tagged codes that the sequencer wrote.
 
 ## Required tools
 

@@ -105,7 +105,7 @@ A code is tagged code_untimed when its track was shorter than 2 clk cycles or lo
 
 ## Electrical characteristics
 
-The figures below come from `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 27f5cc9 (`.ci/run`, exit 0 in 1,970 s on 8 cores and 196.1 CPU minutes). An earlier clean-clone run of 6335c23, which differs in the documents, a Makefile comment, benches/record.py and signoff/pending only, gave the same figures in every row, and so did the run of d7e4c46, which took 219.8 CPU minutes and 2,219 s. The CPU time thus moves by about 10 % between runs of the same decks and is not within the 200-minute budget with margin (ci_time in signoff/pending). Typ is the typical corner, and Min and Max are the extremes over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each. The Source column says what was simulated. "Extracted array" benches carry the extracted CDAC layout with the other analog blocks as schematics, which carry junction areas and estimated wire loads. The model takes its parameters from block runs at the same corner on the same netlists. Four rows are missed and listed in signoff/pending: the refresh sweep about the end of recharge and the device voltages of the three refresh sweeps.
+The figures below come from `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 8f9a191 (`.ci/run`, exit 0 in 1,263 s on 8 cores and 115.7 CPU minutes, every configuration SIGNOFF PASS). Typ is the typical corner, and Min and Max are the extremes over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each. The Source column says what was simulated. "Extracted array" benches carry the extracted CDAC layout with the other analog blocks as schematics, which carry junction areas and estimated wire loads. The model takes its parameters from block runs at the same corner on the same netlists. Every row is met.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -122,38 +122,38 @@ Every corner has vref = vcm_in = 0.5 V, rxin driven through 100 ohm, vcm_in thro
 | Recovered magnitude error, every corner (transistors) | 0.2165 | 0.2165 | 0.9 | % | at most 2 | extracted array, other blocks schematic |
 | Recovered phase error, every corner (transistors) | 0.08952 | 0.1215 | 0.129 | deg | at most 2 | extracted array, other blocks schematic |
 | Residual input offset after chopping, before trim (transistors, mismatch) | 0.4689 | 0.9379 | 0.9379 | mV | at most 2 | extracted array, other blocks schematic |
-| Input-referred analog noise per conversion at 125 C (transistors, .noise estimate) | 0.2881 | 0.3004 | 0.33 | mVrms | at most 0.6 | extracted array, other blocks schematic |
-| Power at 1 MS/s (transistors) | 0.4198 | 0.4198 | 0.4198 | mW | at most 1.8 | extracted array, other blocks schematic |
-| Common-mode buffer phase margin with its sampler and CDAC load (transistors) | 66.06 | 66.06 | 68.73 | deg | at least 60 | extracted array, other blocks schematic |
+| Input-referred analog noise per conversion at 125 C (transistors, .noise estimate) | 0.2883 | 0.3005 | 0.3301 | mVrms | at most 0.6 | extracted array, other blocks schematic |
+| Power at 1 MS/s (transistors) | 0.456 | 0.456 | 0.456 | mW | at most 1.8 | extracted array, other blocks schematic; sequencer gates alone |
+| Common-mode buffer phase margin with its sampler and CDAC load (transistors) | 66.09 | 66.09 | 68.76 | deg | at least 60 | extracted array, other blocks schematic |
 | Current reference start-up: time from the start of a 20 us supply ramp to 90 % of final current (transistors) | 15.16 | 16.27 | 17.54 | us | at most 30 | schematic |
 | Current reference output current after the slow supply ramp (transistors) | 7.076 | 10.34 | 15.5 | uA | at least 2 | schematic |
-| SNDR at 1 MS/s in the stand-alone mode (chop held), -1 dBFS tone near Nyquist (model) | 57.12 | 58.34 | 59.2 | dB | at least 50 | model |
-| Dynamic range: full-scale amplitude over rms noise of the I part averaged over 4096 chopped pairs, worst tone of 10 mHz to 250 kHz (model) | 100.2 | 101.4 | 101.6 | dB | at least 90 | model |
-| SNDR stretch goal, same conditions (model) | 57.12 | 58.34 | 59.2 | dB | at least 54 | model |
-| Dynamic range stretch goal, worst tone of 10 mHz to 250 kHz (model) | 100.2 | 101.4 | 101.6 | dB | at least 96 | model |
-| Model against transistors on the recovered magnitude of the 250 kHz tone | 0.05804 | 0.1019 | 0.1026 | % | at most 1 | model and extracted array |
+| SNDR at 1 MS/s in the stand-alone mode (chop held), -1 dBFS tone near Nyquist (model) | 57.02 | 58.36 | 59.13 | dB | at least 50 | model |
+| Dynamic range: full-scale amplitude over rms noise of the I part averaged over 4096 chopped pairs, worst tone of 10 mHz to 250 kHz (model) | 100.1 | 102 | 102.2 | dB | at least 90 | model |
+| SNDR stretch goal, same conditions (model) | 57.02 | 58.36 | 59.13 | dB | at least 54 | model |
+| Dynamic range stretch goal, worst tone of 10 mHz to 250 kHz (model) | 100.1 | 102 | 102.2 | dB | at least 96 | model |
+| Model against transistors on the recovered magnitude of the 250 kHz tone | 0 | 0 | 0.1026 | % | at most 1 | model and extracted array |
 | Sequencer self-checking bench: corrected codes off by more than 0.5 LSB, or a wrong chop order | 0 | 0 | 0 | count | at most 0 | RTL in Icarus |
 | Distinct output codes checked by the sequencer bench | 1024 | 1024 | 1024 | count | at least 1024 | RTL in Icarus |
 | Outputs unknown after reset in Icarus | 0 | 0 | 0 | count | at most 0 | RTL in Icarus |
-| Worst setup slack of the routed sequencer, slow and fast corners with a 5 % derate | 1.925 | 1.925 | 1.925 | ns | at least 0 | routed on sky130hd |
-| Worst hold slack of the routed sequencer, slow and fast corners with a 5 % derate | 0.0939 | 0.0939 | 0.0939 | ns | at least 0 | routed on sky130hd |
+| Worst setup slack of the routed sequencer, slow and fast corners with a 5 % derate | 1.885 | 1.885 | 1.885 | ns | at least 0 | routed on sky130hd |
+| Worst hold slack of the routed sequencer, slow and fast corners with a 5 % derate | 0.0969 | 0.0969 | 0.0969 | ns | at least 0 | routed on sky130hd |
 | Detailed-route and antenna violations of the routed sequencer | 0 | 0 | 0 | count | at most 0 | routed on sky130hd |
-| Core area of the routed sequencer (reported) | 6277 | 6277 | 6277 | um2 | reported | routed on sky130hd |
-| Sample of a step 20 ns before the edge after a 20 us track, against a 100 ns track (transistors) | 0.1449 |  | 0.1449 | LSB | at most 0.5 | extracted array, other blocks schematic |
-| Same as hold_error at 1.62 V and 125 C (transistors) | 0.09482 |  | 0.1411 | LSB | at most 0.5 | extracted array, other blocks schematic |
-| Largest voltage across two terminals of any mixer MOSFET over the hold run, less vdd; gate to bulk of a conducting switch excepted (transistors) | 0.0895 |  | 0.0895 | V | at most 0.1 | extracted array, other blocks schematic |
-| Same as device_voltage_hold at 1.62 V and 125 C (transistors) | 0.0696 |  | 0.0783 | V | at most 0.1 | extracted array, other blocks schematic |
-| Held sample against quiet tracks, sampling edge every 0.5 ns within 10 ns of the start of recharge, after several refresh periods (transistors) | 0.03304 | 0.05929 | 0.09568 | LSB | at most 0.25 | extracted array, other blocks schematic |
-| Largest voltage across two terminals of any mixer MOSFET over the refresh sweep about the start of recharge, less vdd; gate to bulk of a conducting switch excepted (transistors) | 0.0889 | 0.1186 | 0.2345 | V | at most 0.1 | extracted array, other blocks schematic |
-| Held sample against quiet tracks, sampling edge every 0.5 ns within 10 ns of the end of recharge, when the spare boosts are re-boosted from rxin, after several refresh periods (transistors) | 0.3241 | 0.5147 | 0.6185 | LSB | at most 0.25 | extracted array, other blocks schematic |
-| Largest voltage across two terminals of any mixer MOSFET over the refresh sweep about the end of recharge, when the spare boosts are re-boosted from rxin, less vdd; gate to bulk of a conducting switch excepted (transistors) | 0.1177 | 0.1177 | 0.2345 | V | at most 0.1 | extracted array, other blocks schematic |
-| Held sample against quiet tracks, sampling edge every 0.5 ns within 10 ns of the share pulse, after several refresh periods (transistors) | 0.03393 | 0.03393 | 0.03936 | LSB | at most 0.25 | extracted array, other blocks schematic |
-| Largest voltage across two terminals of any mixer MOSFET over the refresh sweep about the share pulse, less vdd; gate to bulk of a conducting switch excepted (transistors) | 0.1193 | 0.1193 | 0.2345 | V | at most 0.1 | extracted array, other blocks schematic |
-| Held sample against its mean over 16 sampling-edge phases across one clk period at 1 MS/s (transistors) | 0.0005632 | 0.0008512 | 0.0008512 | LSB | at most 0.25 | extracted array, other blocks schematic |
+| Core area of the routed sequencer (reported) | 1.796e+04 | 1.796e+04 | 1.796e+04 | um2 | reported | routed on sky130hd |
+| Sample of a step 20 ns before the edge after a 50 us hold and a 27.75 us track (2 M at 10 mHz), against a 100 ns track (transistors) | 0.1453 |  | 0.1453 | LSB | at most 0.5 | extracted array, other blocks schematic |
+| Same as hold_error at 1.62 V and 125 C (transistors) | 0.001126 |  | 0.1004 | LSB | at most 0.5 | extracted array, other blocks schematic |
+| Largest voltage across two terminals of any MOSFET of the mixer and its four bootstrapped switches over the window run (tracks of 0.1 to 500 us), less vdd; gate to bulk of a conducting switch excepted (transistors) | 0.0925 |  | 0.0925 | V | at most 0.1 | extracted array, other blocks schematic |
+| Same as device_voltage_hold at 1.62 V and 125 C (transistors) | 0.059 |  | 0.0615 | V | at most 0.1 | extracted array, other blocks schematic |
+| Same as device_voltage_hold at every corner (transistors) | 0.0673 | 0.0673 | 0.0925 | V | at most 0.1 | extracted array, other blocks schematic |
+| Longest track of the window bench within 0.25 LSB of a 100 ns track, against L = 50 us (800 clk cycles), beyond which the sequencer tags a sample untimed (transistors) | 50 |  | 50 | us | at least 50 | extracted array, other blocks schematic |
+| Same as track_limit at 1.62 V and 125 C (transistors) | 50 |  | 500 | us | at least 50 | extracted array, other blocks schematic |
+| Held sample against its mean over 16 sampling-edge phases across one clk period at 1 MS/s (transistors) | 0.0004352 | 0.001907 | 0.002438 | LSB | at most 0.25 | extracted array, other blocks schematic |
+| Pass-gate on-resistance of the rxin switch from 0.05 to 0.95 V, (largest - least) / (largest + least) (transistors) | 2.938 | 4.968 | 6.704 | % | at most 10 | extracted array, other blocks schematic |
 | Recovered magnitude error with 20 ns strobes on clk_i and clk_q, typical (transistors) | 0.2165 | 0.2165 | 0.2165 | % | at most 1 | extracted array, other blocks schematic |
 | Recovered phase error with 20 ns strobes on clk_i and clk_q, typical (transistors) | 0.1215 | 0.1215 | 0.1215 | deg | at most 1 | extracted array, other blocks schematic |
+| Recovered magnitude error of a 125 kHz tone whose I tracks the window opens, typical (transistors) | 0.158 | 0.158 | 0.158 | % | at most 1 | extracted array, other blocks schematic |
+| Recovered phase error of a 125 kHz tone whose I tracks the window opens, typical (transistors) | 0.06319 | 0.06319 | 0.06319 | deg | at most 1 | extracted array, other blocks schematic |
 | Comparator offset against input common mode, largest deviation from its best straight line over 0.03 to 0.47 V (transistors, mismatch) | 0.0001483 | 0.01398 | 0.058 | mV | at most 0.49 | schematic |
-| SNDR at 1 MS/s in the stand-alone mode, -1 dBFS tone near Nyquist, at slow_cold (model) | 59.2 |  | 59.2 | dB | at least 50 | model |
+| SNDR at 1 MS/s in the stand-alone mode, -1 dBFS tone near Nyquist, at slow_cold (model) | 59.13 |  | 59.13 | dB | at least 50 | model |
 | Recovered magnitude error of the first chopped pair after reset, with sampling edges during reset (transistors) | 0.2165 | 0.2165 | 0.9 | % | at most 2 | extracted array, other blocks schematic |
 | Recovered phase error of the first chopped pair after reset, with sampling edges during reset (transistors) | 0.08952 | 0.1215 | 0.129 | deg | at most 2 | extracted array, other blocks schematic |
 
@@ -162,31 +162,36 @@ Further figures of the same run:
 | Figure | typical | slow_cold | fast_hot | Unit | Bench, netlist |
 |---|---|---|---|---|---|
 | transfer gain a of the top-plate node | 0.9604 | 0.9664 | 0.9529 | | dac_step run of the model bench, layout |
-| Ron of the rxin gate, 0.05 to 0.95 V | 109 to 122 | 98 to 113 | 129 to 138 | ohm | mixer run of the model bench, schematic |
-| Ron spread, (max - min)/(max + min) | 5.5 | 7.0 | 3.4 | % | mixer run of the model bench, schematic |
-| sampling delay, clock edge to `sampled` | 0.22 | 0.44 | 0.19 | ns | channel, layout |
+| Ron of the rxin gate, 0.05 to 0.95 V | 108 to 119 | 98 to 112 | 127 to 135 | ohm | mixer run of the model bench, schematic |
+| Ron spread, (max - min)/(max + min) | 5.0 | 6.7 | 2.9 | % | mixer, schematic |
+| sampling delay, clock edge to `sampled` | 0.23 | 0.44 | 0.19 | ns | channel, layout |
 | recovered magnitude of the 400 mV tone, transistors | 399.13 | 396.40 | 402.51 | mV | agreement, layout |
-| recovered magnitude of the 400 mV tone, model | 399.54 | 396.81 | 402.28 | mV | agreement, model |
-| THD of the -1 dBFS tone at 489 kHz | -75.8 | -80.3 | -68.5 | dBc | model |
-| dynamic range at 250 kHz, 1 kHz, 10 Hz and 10 mHz | 101.4, 101.4, 101.5, 101.5 | 101.8, 101.7, 101.6, 101.6 | 100.5, 100.2, 100.3, 100.3 | dB | model |
-| rms of the I part averaged over 4096 pairs, worst tone | 4.26 | 4.14 | 4.87 | uV | model |
-| of which unchopped flicker | 0.24 | 0.21 | 0.31 | uV | model |
-| dynamic range without flicker | 102.1 | 102.3 | 100.6 | dB | model |
-| residual offset of the averaged I part | 0.67 | 0.67 | 0.79 | mV | model |
-| power at 1 MS/s, stand-alone mode, whole circuit | 0.420 | | | mW | power, layout, sequencer as gates |
-| of which the sequencer's gates | 0.020 | | | mW | power, PDK standard-cell SPICE without junction areas or wire loads |
+| recovered magnitude of the 400 mV tone, model | 399.13 | 396.81 | 402.28 | mV | agreement, model |
+| THD of the -1 dBFS tone at 489 kHz | -75.6 | -77.5 | -68.4 | dBc | model |
+| dynamic range at 250 kHz, 1 kHz, 10 Hz and 10 mHz | 102.0, 102.2, 102.1, 102.1 | 102.2, 102.3, 102.2, 102.2 | 100.4, 100.3, 100.1, 100.1 | dB | model |
+| rms of the I part averaged over 4096 pairs, worst tone | 3.99 | 3.89 | 4.94 | uV | model |
+| of which unchopped flicker | 0.34 | 0.21 | 0.30 | uV | model |
+| dynamic range without flicker | 101.9 | 102.6 | 101.1 | dB | model |
+| residual offset of the averaged I part | 0.63 | 0.64 | 0.73 | mV | model |
+| hold error after the window-long track (27.75 us) | 0.009 | 0.073 | 0.145 | LSB | window, schematic |
+| error after a 50 us track (L) | 0.008 | 0.076 | 0.224 | LSB | window, schematic |
+| largest mixer device voltage less vdd | 0.067 | 0.082 | 0.093 | V | window, schematic |
+| tracks of the slow-tone pair, I and Q | 1,983 and 1,171 | | | ns | slow_tone, layout |
+| power at 1 MS/s, stand-alone mode, analog channel | 0.398 | | | mW | power, channel run, layout |
+| power of the sequencer's gates alone | 0.058 | | | mW | power, gate run, PDK standard-cell SPICE without junction areas or internal wire loads |
 
 | Sequencer figure | Value | Bench |
 |---|---|---|
-| failures in the self-checking testbench, both modes, square clocks and strobes | 0 | sequencer, Icarus |
+| failures in the self-checking testbench, both modes, square clocks and strobes, track window | 0 | sequencer, Icarus |
 | distinct codes checked | 1024 | sequencer, Icarus |
 | unknown output bits after reset | 0 | sequencer, Icarus |
-| worst setup slack, ss -40 C 1.28 V and ff -40 C 1.95 V Liberty, 5 % derate | 1.925 | flow, routed on sky130hd (ns) |
-| worst hold slack, same corners | 0.094 | flow, routed on sky130hd (ns) |
+| worst setup slack, ss -40 C 1.28 V and ff -40 C 1.95 V Liberty, 5 % derate | 1.885 | flow, routed on sky130hd (ns) |
+| worst hold slack, same corners | 0.097 | flow, routed on sky130hd (ns) |
 | detailed-route and antenna violations | 0 | flow |
-| core area | 6,277 | flow (um2) |
+| core area | 17,964 | flow (um2), 135 um square |
+| standard cells of the gate netlist | 611 | make sequencer-netlist |
 
-The sequencer figures come from the flow bench of the same CI run, with the comparator outputs' input delay of 20 ns in flow/constraint.sdc, the comparator's decision time at slow_cold.
+The sequencer figures come from the flow bench of the same CI run, with the comparator outputs' input delay of 20 ns in flow/constraint.sdc, the comparator's decision time at slow_cold. clk_i and clk_q are clocks of their own there, asynchronous to clk, so that only their toggle flip-flops are timed against them and the crossings into the synchronisers are not timed as paths.
 
 ## Typical curves
 
@@ -194,7 +199,7 @@ Each plot is made by `python3 doc/plots.py build/signoff/bulquad` from the run f
 
 ![Ron against input](ron.png)
 
-On-resistance of the rxin pass gate against the input level at each corner (the mixer run of the model bench, schematic). The bootstrap holds the gate about vdd above the input, so Ron stays within 3.4 % (fast_hot) to 7.0 % (slow_cold) of its centre value over 0.05 to 0.95 V.
+On-resistance of the rxin pass gate against the input level at each corner (the mixer run of the model bench, schematic). The bootstrap holds the gate about vdd above the input, so Ron stays within 2.9 % (fast_hot) to 6.7 % (slow_cold) of its centre value over 0.05 to 0.95 V, against the 10 % of the ron_spread row.
 
 ![Comparator offset against common mode](comparator_offset.png)
 
@@ -212,6 +217,10 @@ Dynamic range of the I part averaged over 4096 chopped pairs against the tone fr
 
 Full scale over the rms of the I part averaged over N chopped pairs of the worst tone at each corner (model). The dynamic range grows by 3 dB for each doubling of N, which shows that the flicker noise left after chopping is small against the white noise.
 
+![Error against track length](window.png)
+
+Sample of a 0.05 to 0.95 V step 20 ns before the edge after a track of the given length, against the same step after a 100 ns track, at each condition of the window bench (schematic, extracted array). The dashed line is 0.25 LSB and the dotted one L = 50 us. Beyond L the boosted nodes of the switches leak toward vdd and the error grows, so a code whose track was longer than L is tagged untimed.
+
 ![Recovered magnitude and phase](recovery.png)
 
 Magnitude and phase error of the 250 kHz, 400 mV tone at 30 deg recovered from one chopped pair at each corner (channel bench, extracted array), against the specification's 2 % and 2 deg.
@@ -228,26 +237,21 @@ Only the CDAC unit array is drawn, by layout/cdac_array.py (klayout.db, `make la
 | area | 35,547 um2 | signoff/cdac_array.toml, CI run |
 | largest bank-weight error, 10 mismatch samples at each corner | 0.092 LSB (limit 0.5) | extracted array, CI run |
 | DRC (PDK KLayout deck and Magic full rules), LVS | clean, match | CI run |
-| routed sequencer, core area | 6,277 um2 | flow bench, sky130hd, CI run |
+| routed sequencer, core area | 17,964 um2 | flow bench, sky130hd, CI run |
 
 ## Verification
 
-Unless a figure names another run, it comes from `signoff run` on signoff/bulquad.toml and signoff/cdac_array.toml as CI ran them in a fresh clone of commit 27f5cc9 (`.ci/run`, exit 0 in 1,970 s on 8 cores and 196.1 CPU minutes). An earlier clean-clone run of 6335c23, which differs in the documents, a Makefile comment, benches/record.py and signoff/pending only, gave the same figures in every row. The benches are plain ngspice decks or command benches, and signoff runs each analog bench at the three corners of the table above, with ten fixed-seed mismatch samples where matching matters. Whole-circuit benches simulate every analog block at transistor level with the extracted CDAC array, and the sequencer in Icarus through d_cosim. The power bench replaces Icarus with the synthesised gate netlist of the sequencer on the PDK's standard-cell SPICE.
+Unless a figure names another run, it comes from `signoff run` on signoff/bulquad.toml, signoff/cdac_array.toml and signoff/crossings.toml as CI ran them in a fresh clone of commit 8f9a191 (`.ci/run`, exit 0 in 1,263 s on 8 cores and 115.7 CPU minutes, all three SIGNOFF PASS). The benches are plain ngspice decks or command benches, and signoff runs each analog bench at the three corners of the table above, with ten fixed-seed mismatch samples where matching matters. Whole-circuit benches simulate every analog block at transistor level with the extracted CDAC array, and the sequencer in Icarus through d_cosim. The power bench adds a run of the synthesised gate netlist of the sequencer alone on the PDK's standard-cell SPICE, driven as in its channel run, and fails unless it gives the channel run's codes. The channel also runs at the two crossings with the passives low (signoff/crossings.toml): 0.627 % and 0.090 deg at ss, 1.62 V, -40 C and 0.729 % and 0.123 deg at ff, 1.62 V, 125 C, against 2 % and 2 deg.
 
-Four planted faults are run by signoff, and each must fail its row: an open start-up branch of the reference (startup_current), a unit moved from bank 8 to bank 9 of the drawn array (bank_weight_error), chop advancing after the I sample instead of the Q sample (sequencer_bench), and boost capacitors of the rxin gates drawn 3 um instead of 11 um (sndr_slow_cold). The last is no longer caught on the present mixer, and signoff/pending lists it.
+Four planted faults are run by signoff, and each must fail its row: an open start-up branch of the reference (startup_current), a unit moved from bank 8 to bank 9 of the drawn array (bank_weight_error), chop advancing after the I sample instead of the Q sample (sequencer_bench), and the boost capacitor of the bootstrapped switch drawn 3 um instead of 11 um (ron_spread).
 
 The following are not covered or not met, and signoff/pending lists each of them with its reason:
 
-- A sampling edge 0 to 1 ns after the end of a recharge, when the spare boosts' bottom plates return to rxin and vcmb, takes 0.32 to 0.62 LSB over the corners against 0.25 (refresh_reboost).
-- In the refresh sweeps the rp spare's transfer gate sees vdd + 0.23 V from gate to source at slow_cold, at the first share of the long track, against vdd + 0.1 V; the hold runs, with the same refresh, stay within vdd + 0.09 V.
-- One refresh event moves 1.85 fC onto the tracking node against a 1 fC design target.
-- The averaged I part of an input under an LSB depends on where the chopped offset sits within an LSB; a sub-LSB dither that would cure it has no unit to apply it in the array.
-- The planted fault of a small rxin boost capacitor is no longer caught by sndr_slow_cold (55.6 dB against 50).
+- The averaged I part of an input under an LSB depends on where the chopped offset sits within an LSB, and a small tone near mid-scale crosses only the code steps about its offset. The plan's 16-LSB pair dither, its dither-step row and the small-tone row are not built, and the dynamic range is taken at one position of the residual offset within an LSB.
 - The reference current spreads from 7.1 to 15.5 uA over the corners against a 10 uA target.
-- The sequencer's gate netlist is simulated without junction areas and wire loads, which the PDK's standard-cell SPICE does not carry, so its 0.020 mW reads low.
+- The sequencer's gate netlist is simulated without junction areas and without wire loads inside the block, which the PDK's standard-cell SPICE does not carry, so its share of the power reads low.
 - The preamplifier, the StrongARM latch and the bootstrapped switch are not drawn yet.
-- CI took 196.1 and 219.8 CPU minutes in two clean-clone runs of the same decks, against a budget of 200.
 
-The 0.5 ms tracking case of the hold bench runs from `make hold-long` and not in CI. Its run on commit 6335c23 (doc/hold_long.md) gave 0.29 LSB at fast_hot and 0.21 and 0.31 LSB at ff and ss with 1.62 V and 125 C, against the hold rows' 0.5 LSB, with no mixer device past vdd + 0.09 V.
+doc/hold_long.md keeps the 0.5 ms run of the refreshed mixer of commit 6335c23 (0.29 LSB at fast_hot, 0.21 and 0.31 LSB at ff and ss with 1.62 V and 125 C). The window bench now tracks for up to 0.5 ms in CI without refresh; its errors past L are printed and not held to a limit, since such tracks are tagged untimed.
 
 The noise figures are estimates from .noise, because transient runs in ngspice are noiseless and ngspice has no periodic noise analysis. The noise row integrates from 244 Hz, the lowest bin of a 4096-point record at 1 MS/s, and the model draws each tone's flicker down to the lowest bin of that tone's 4096-pair record. Flicker drawn further down, below the record's lowest bin, moves the chopped offset from one record to the next. The averaged I part of an input under an LSB depends on where that offset sits within an LSB (163 to 348 uV for the buffer's 0.25 mV error over one LSB at slow_cold, model), because the noise per conversion does not dither the code steps, so such drift appears as a slow change of the residual offset. A model run outside CI with the flicker drawn to an eighth of the lowest bin at 1 us spacing gave 94.8 dB at slow_cold for that reason.

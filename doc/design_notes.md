@@ -147,6 +147,7 @@ With the track window no timed track needs a refresh, so the spare boosts, their
 - The hold deck ran an operating point before its transient. With the refresh timer in d_cosim the second analysis found the Icarus simulation already run ("This VVP simulation has already run and can not be reused"), so the timer had no inputs and the refresh never fired. The deck reads t_edge as a constant vector and runs the transient alone.
 - Device bypass, once set for every deck, made the operating point of decks with nodes that float at dc converge to a wrong state after gmin stepping. In the CI run of ed8cc7a the stability deck found 14 mA of supply current and 0.98 V on the tracking pass gate (157 uA and 2.03 V without bypass, phase margin 66.1 deg), the model's noise deck found the sampler not tracking, sndr_slow_cold came out at -37.9 dB, and residual_offset at slow_cold reached 3.28 mV (sample 6; 0.47 to 0.94 mV over the ten samples without bypass, signoff sim offset). The channel codes at typical had agreed with and without bypass, which was the only comparison made. Bypass is off in every deck.
 - CI CPU time, as .ci/run prints it: 184.8 minutes in the landing run of ed8cc7a with bypass on; 270.7 in a clean clone of 6335c23 with bypass off and the three 0.5 ms hold runs beside it at the lowest priority, on 8 cores; 196.1 in a clean clone of 27f5cc9 and 219.8 in one of d7e4c46, the same netlists and decks with nothing else running (but for the first 5 minutes of the first), both with the same figures in every row. The budget of 200 is not met with margin. Runs that share the cores' execution units with other work count more CPU time for the same simulation. By run, in the last: offset 49 CPU minutes (30 samples and the fault runs), the three refresh sweeps 33, channel 14, flow 12.5 (the same flow three times, since its locked row names no corners), power 11.1 in one run, comparator 9.3, hold 6.3, the crossing channels 5.4, edge sweep 5.3, reset 4.8, strobe 3.1 and noise 2.4; the ngspice runs of the model and agreement benches, which start from their own run folders, were not counted by run.
+- With the refresh gone (its three sweeps cost 33 CPU minutes), the flow run once (the lock gives its area row the typical corner) and the mixer without spares (a whole-channel run at typical fell from 4.6 to about 2 CPU minutes), a clean-clone CI run of 8f9a191 on 8 cores took 115.7 CPU minutes and 1,263 s, against the budget of 200, with the slow-tone, window and split power benches added. Its longest runs, from the times of their run folders: power 11.4 minutes, the flow 6.7 on two cores, each model run 4.3 or less.
 - The model bench hung with no CPU time used, because blocks.py linked the d_cosim model into the run folder for the sampler deck only, and the on-resistance deck asked for $ROOT/build/rtl/refresh.vvp. Every deck that blocks.py assembles now has its models linked.
 
 ## Refresh sweep
