@@ -210,7 +210,7 @@ The channel with the refreshed mixer was read once more, its CI was run in a cle
    * - W
      - The window logic about doubles the sequencer's gate netlist, which the power run simulated at transistor level together with the whole channel (11 CPU minutes), so that run would pass the 15-minute cap, and the 80 um core would not hold the cells.
      - medium
-     - Built. The netlist grew from 199 to 611 cells. The power row is the sum of two transistor-level runs in one command bench: the whole channel with the sequencer in Icarus, and the gate netlist alone, driven by the same clocks and reset and by the channel run's comparator decisions and latch output, with its outputs loaded by the gate capacitance of the analog inputs. Both measure one conversion period. The flow's core is 135 um square.
+     - Built. The gate netlist grew from 199 to 614 cells. The power row is the sum of two transistor-level runs in one command bench: the whole channel with the sequencer in Icarus, and the gate netlist alone, driven by the same clocks and reset and by the channel run's comparator decisions and latch output, with its outputs loaded by the gate capacitance of the analog inputs. Both measure one conversion period. The flow's core is 135 um square.
      - power bench (power row; it fails unless the gate netlist gives the channel run's codes); flow rows
    * - X
      - The planted fault that draws the rxin boost capacitors 3 um square was not caught: 132 to 347 ohm at slow_cold and an SNDR of 55.6 dB against the row's 50.

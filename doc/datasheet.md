@@ -189,7 +189,7 @@ Further figures of the same run:
 | worst hold slack, same corners | 0.097 | flow, routed on sky130hd (ns) |
 | detailed-route and antenna violations | 0 | flow |
 | core area | 17,964 | flow (um2), 135 um square |
-| standard cells of the gate netlist | 611 | make sequencer-netlist |
+| standard cells of the gate netlist | 614 | make sequencer-netlist in the same CI run; 812 placed by the flow with its buffers |
 
 The sequencer figures come from the flow bench of the same CI run, with the comparator outputs' input delay of 20 ns in flow/constraint.sdc, the comparator's decision time at slow_cold. clk_i and clk_q are clocks of their own there, asynchronous to clk, so that only their toggle flip-flops are timed against them and the crossings into the synchronisers are not timed as paths.
 

@@ -109,7 +109,7 @@ With the track window no timed track needs a refresh, so the spare boosts, their
 
 ## Power bench
 
-- The window logic took the sequencer's gate netlist from 199 to 611 cells. The first power command bench simulated the gate netlist alone over 3.5 us, two conversions after a first one, and took 25.5 CPU minutes, 24 of them in the gate run, against the 15 of a single run. The gate run costs about 7 CPU minutes a microsecond.
+- The window logic took the sequencer's gate netlist from 199 to 611 cells (614 with L = 800 cycles). The first power command bench simulated the gate netlist alone over 3.5 us, two conversions after a first one, and took 25.5 CPU minutes, 24 of them in the gate run, against the 15 of a single run. The gate run costs about 7 CPU minutes a microsecond.
 - The default tolerance of 1e-3 would have saved a third of the gate run, but a conversion then took 10 clk cycles instead of 11 again, as on the first sequencer netlist. Device bypass saved 23 % with the same figure within 0.02 %, and is not used, since bypass broke the operating point of other decks (Run time).
 - Both runs now start earlier (reset released at 50 ns, first sampling edge at 0.3 us) and average over one conversion period, from its sampling edge to the next (0.3 to 1.3 us). In a channel run of 3.35 us the supply power of the first three periods was 0.3976, 0.3969 and 0.3978 mW, so the first period stands for the others. The bench took 10.0 CPU minutes at typical.
 
