@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, iq
+from . import blocks, iq, stress
 
 WINDOW_S = (0.3e-6, 1.3e-6)
 GATES = blocks.ROOT / "build" / "gates" / "sequencer_gates.spice"
@@ -146,14 +146,9 @@ def channel(setup: blocks.Setup) -> tuple[dict[str, float], list[tuple[float, in
 
 
 def read_inputs(path: Path) -> dict[str, np.ndarray]:
-    with path.open() as handle:
-        header = handle.readline().split()
-    values = np.loadtxt(path, skiprows=1, ndmin=2)
-    names = [name.lower().removeprefix("v(").removesuffix(")") for name in header]
-    if values.shape[1] != len(names) or values.shape[0] < 2 or names[0] != "time":
-        raise blocks.SimulationError(f"{path}: not a table of time and the sequencer's inputs")
-    waves = {name: values[:, column] for column, name in enumerate(names)}
-    for node in ("sampled", "cmp_p", "cmp_n"):
+    """The channel run's wrdata table of the sequencer's inputs."""
+    waves = stress.read_waves(path)
+    for node in ("time", "sampled", "cmp_p", "cmp_n"):
         if node not in waves:
             raise blocks.SimulationError(f"{path}: no column for {node}")
     return waves

@@ -96,3 +96,16 @@ def test_codes_of_the_present_window():
     low, high = (limit * 1e9 for limit in power.WINDOW_S)
     record = [(low - 100.0, 400), ((low + high) / 2, 612), (high + 100.0, 20)]
     assert power.same_codes(record, f"gate code 612 at {(low + high) / 2 + 60:.1f} ns\n") == 1
+
+
+def test_inputs_read_and_a_missing_column_fails(tmp_path):
+    path = tmp_path / "inputs.txt"
+    path.write_text("time v(sampled) v(cmp_p) v(cmp_n)\n0 0 0 1.8\n1e-9 1.8 0 1.8\n")
+    waves = power.read_inputs(path)
+    assert waves["sampled"][1] == pytest.approx(1.8)
+    path.write_text("time v(sampled) v(cmp_p)\n0 0 0\n1e-9 1.8 0\n")
+    with pytest.raises(blocks.SimulationError, match="cmp_n"):
+        power.read_inputs(path)
+    path.write_text("time v(sampled) v(cmp_p) v(cmp_n)\n0 0 0\n")
+    with pytest.raises(ValueError):
+        power.read_inputs(path)
