@@ -5,7 +5,6 @@ import argparse
 import os
 import re
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -32,78 +31,30 @@ _PARAMETER = re.compile(r"(?i)^(w|l|m|mult)=([-+0-9.eE]+)$")
 _GATE_CODE = re.compile(r"(?m)^gate code (\d+) at ([-+0-9.eE]+) ns$")
 
 
-@dataclass
-class Subcircuit:
-    ports: list[str]
-    lines: list[list[str]]
-
-
-def read_subcircuits(paths) -> dict[str, Subcircuit]:
-    """Every .subckt of the files, continuation lines joined and comments dropped."""
-    found: dict[str, Subcircuit] = {}
-    for path in paths:
-        text = re.sub(r"\n\+", " ", Path(path).read_text())
-        current = None
-        for line in text.splitlines():
-            fields = line.split("$")[0].split()
-            if not fields or fields[0].startswith("*"):
-                continue
-            keyword = fields[0].lower()
-            if keyword == ".subckt":
-                current = Subcircuit(fields[2:], [])
-                found[fields[1].lower()] = current
-            elif keyword == ".ends":
-                current = None
-            elif current is not None and keyword.startswith("x"):
-                current.lines.append(fields)
-    return found
-
-
-def gate_capacitance(fields: list[str]) -> float:
-    """Gate capacitance of one MOSFET line, from its width, length and multiplier."""
+def gate_capacitance(name: str, parameters: list[str]) -> float:
+    """Gate capacitance of one MOSFET, from its width, length and multiplier."""
     sizes = {}
-    for word in fields[6:]:
+    for word in parameters:
         found = _PARAMETER.match(word)
         if found:
             sizes[found[1].lower()] = float(found[2])
     if "w" not in sizes or "l" not in sizes:
-        raise ValueError(f"no w or l on {' '.join(fields[:6])}")
+        raise ValueError(f"no w or l on {name}")
     count = sizes.get("m", sizes.get("mult", 1.0))
     return count * (sizes["w"] * sizes["l"] * OXIDE_F_PER_UM2 + 2 * sizes["w"] * OVERLAP_F_PER_UM)
 
 
-def input_loads(subcircuits: dict[str, Subcircuit], top: str, ports) -> dict[str, float]:
+def input_loads(netlist: Path, top: str, ports) -> dict[str, float]:
     """Gate capacitance on each named port of top, down through every level of its instances."""
-    loads = {port: 0.0 for port in ports}
-
-    def walk(name: str, nets: dict[str, str]):
-        if name not in subcircuits:
-            raise ValueError(f"no subcircuit {name}")
-        for fields in subcircuits[name].lines:
-            model = fields[-1].lower() if "=" not in fields[-1] else None
-            device = next((word.lower() for word in fields[1:] if "fet" in word.lower()), None)
-            if device is not None:
-                gate = nets.get(fields[2].lower())
-                if gate is not None:
-                    loads[gate] += gate_capacitance(fields)
-                continue
-            if model is None or model.startswith("sky130_fd_pr__"):
-                continue
-            inner = subcircuits.get(model)
-            if inner is None:
-                raise ValueError(f"{fields[0]} is a {model}, which no file defines")
-            connections = fields[1:1 + len(inner.ports)]
-            if len(connections) != len(inner.ports):
-                raise ValueError(f"{fields[0]} has {len(connections)} nodes for {len(inner.ports)} ports")
-            mapped = {port.lower(): nets[node.lower()] for port, node in zip(inner.ports, connections)
-                      if node.lower() in nets}
-            walk(model, mapped)
-
-    top_ports = [port.lower() for port in subcircuits[top].ports]
-    missing = [port for port in ports if port not in top_ports]
+    top_ports, mosfets, _ = stress.read_devices(netlist, top, "xdut")
+    missing = [port for port in ports if port not in {name.lower() for name in top_ports}]
     if missing:
         raise ValueError(f"{top} has no port {', '.join(missing)}")
-    walk(top, {port: port for port in ports})
+    loads = {port: 0.0 for port in ports}
+    for device in mosfets:
+        gate = device["gate"].lower()
+        if gate in loads:
+            loads[gate] += gate_capacitance(device["name"], device["parameters"])
     return loads
 
 
@@ -196,8 +147,7 @@ def main(argv=None) -> int:
     parser.parse_args(argv)
     try:
         setup = blocks.Setup.from_environment()
-        spice = sorted(blocks.SPICE.glob("*.spice"))
-        loads = input_loads(read_subcircuits(spice), "bulquad", LOGIC_OUTPUTS)
+        loads = input_loads(blocks.SPICE / "bulquad.spice", "bulquad", LOGIC_OUTPUTS)
         analog, record, sources = channel(setup)
         logic, output = gates(setup, sources, loads)
         matched = same_codes(record, output)

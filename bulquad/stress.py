@@ -132,7 +132,7 @@ def flatten(subcircuits, name, path, nets, trail=()):
                 raise ValueError(f"{definition['file']}: neither nfet nor pfet: {' '.join(fields)}")
             drain, gate, source, bulk = (key(node) for node in terminals)
             mosfets.append({"name": fields[0], "polarity": polarity, "drain": drain, "gate": gate,
-                            "source": source, "bulk": bulk})
+                            "source": source, "bulk": bulk, "parameters": fields[index + 1:]})
         elif master.lower().startswith(KIT_PREFIX):
             passives.append({"name": fields[0], "nodes": [key(node) for node in terminals]})
         else:

@@ -27,7 +27,7 @@ def one_device(width, length, count=1):
 def test_loads_known(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST)
-    loads = power.input_loads(power.read_subcircuits([path]), "top", ["en", "go"])
+    loads = power.input_loads(path, "top", ["en", "go"])
     inverter = one_device(1, 0.15) + one_device(2, 0.15)
     assert loads["en"] == pytest.approx(inverter)
     # go drives an inverter and a device of m = 2, counted twice
@@ -36,8 +36,7 @@ def test_loads_known(tmp_path):
 
 
 def test_loads_of_the_channel_ports():
-    subcircuits = power.read_subcircuits(sorted(blocks.SPICE.glob("*.spice")))
-    loads = power.input_loads(subcircuits, "bulquad", power.LOGIC_OUTPUTS)
+    loads = power.input_loads(blocks.SPICE / "bulquad.spice", "bulquad", power.LOGIC_OUTPUTS)
     assert all(1e-15 < load < 50e-15 for load in loads.values())
     assert loads["dp9"] == pytest.approx(loads["dn0"])
 
@@ -46,17 +45,17 @@ def test_missing_cell_or_port_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST.replace("x2 vdd vss go mid leaf", "x2 vdd vss go mid nothing"))
     with pytest.raises(ValueError, match="nothing"):
-        power.input_loads(power.read_subcircuits([path]), "top", ["en"])
+        power.input_loads(path, "top", ["en"])
     path.write_text(NETLIST)
     with pytest.raises(ValueError, match="no port stop"):
-        power.input_loads(power.read_subcircuits([path]), "top", ["stop"])
+        power.input_loads(path, "top", ["stop"])
 
 
 def test_device_without_size_fails(tmp_path):
     path = tmp_path / "cells.spice"
     path.write_text(NETLIST.replace("w=1 l=0.15 ad", "ad"))
     with pytest.raises(ValueError, match="no w or l"):
-        power.input_loads(power.read_subcircuits([path]), "top", ["en"])
+        power.input_loads(path, "top", ["en"])
 
 
 def test_edges_and_their_source():
