@@ -119,7 +119,7 @@ One conversion takes 16 cycles of clk: the sample latch sets on the selected clo
 |---|---|---|---|---|
 | stand-alone, 1 MS/s | 16 | 32 | 2 to 3 cycles, arm at once | no Q sample |
 | 250 kHz | 64 | 32 | 32 cycles (2 us) | about 2 cycles, arm at once |
-| 125 kHz | 128 | 32 | 32 cycles (1,983 ns in the slow-tone bench) | about 19 cycles, arm at once |
+| 125 kHz | 128 | 32 | 32 cycles (1,983 ns in the slow-tone bench of the CI run of 8f9a191, extracted array) | about 19 cycles, arm at once |
 | 10 mHz | 1.6e9 | 222 | 222 cycles (14 us) | 222 cycles |
 
 A code is tagged code_untimed when its track was shorter than 2 cycles or longer than L = 50 us (800 cycles), the longest track that the window bench holds within 0.25 LSB of a 100 ns track at every condition where it runs. A pair with an untimed code should be discarded. The window's allowance of P >> 23 follows a tone clock whose period drifts by up to 0.12 ppm a period; a faster drift makes late edges give long tracks or early edges come while arm is low, which the sequencer then relearns from.
@@ -166,4 +166,4 @@ The transient runs are noiseless, so the noise figure is an estimate from .noise
 
 The whole-channel decks (rig.spice) run at ngspice's default tolerance and a 10 ns step limit, which gave the same codes as reltol=1e-4 at typical, and the other benches at reltol=1e-4. Every bench runs on KLU, except the noise and comparator decks, which need the sparse solver for .noise. No deck uses device bypass, which made the operating point of several decks converge to a wrong state (doc/design_notes.md, Run time). The gate-netlist deck of the power bench runs at reltol=3e-4, where the standard cells' flip-flops stay correct.
 
-The window bench tracks for up to 0.5 ms without refresh. A quiet track lets the simulator take steps of up to 1 us, which gave the same errors within 0.0004 LSB as 20 ns steps, so a run costs about 25 CPU seconds. doc/hold_long.md keeps the 0.5 ms run of the refreshed mixer of commit 6335c23, which the track window replaced.
+The window bench tracks for up to 0.5 ms without refresh. A quiet track lets the simulator take steps of up to 1 us, which gave the same errors within 0.0004 LSB as 20 ns steps, so a run costs about 25 CPU seconds (signoff sim runs of the window bench while it was written, extracted array). doc/hold_long.md keeps the 0.5 ms run of the refreshed mixer of commit 6335c23, which the track window replaced.

@@ -83,7 +83,7 @@ One conversion takes 16 cycles of clk (1 us at 16 MHz).
 | spacing of sampling edges | 1 | | | us | |
 | tracking before a timed sampling edge | 125 | | 14 | ns, us | M cycles of clk at most, 222 at 10 mHz |
 | L, longest track without the untimed tag | | 50 | | us | 800 clk cycles |
-| sampling delay, clock edge to `sampled` | 0.22 | 0.29 | 0.47 | ns | channel bench, extracted array |
+| sampling delay, clock edge to `sampled` | 0.19 | 0.23 | 0.44 | ns | channel bench of the CI run of 8f9a191, extracted array |
 
 The sampling instant is the raw clock edge through the mixer's own latch, never a resynchronised clock, and the same latch serves I and Q, so its delay shifts both samples alike. A sample is held until the conversion has started, whatever the high time of the clock.
 
@@ -101,7 +101,7 @@ The sequencer sees clk_i and clk_q through a toggle flip-flop on each and a two-
 
 In the drawing the Q edge comes less than M after the I conversion ends, so arm rises at once, and the I edge comes more than M after the Q conversion ends, so the mixer holds until the window opens. Until P and D are known, after reset, after a change of chop_en and after an edge of the awaited clock that came while arm was low, arm rises at once and P and D are learnt again from the edges that follow. A track that lasts a whole tone period at a low tone is then longer than L and its code is tagged.
 
-A code is tagged code_untimed when its track was shorter than 2 clk cycles or longer than L = 50 us (800 cycles). A track under 2 cycles leaves vcmb still recovering from the re-arm. L is the longest track that the window bench holds within 0.25 LSB of a 100 ns track at every condition where it runs (fast_hot, and ff and ss at 1.62 V and 125 C); at fast_hot the error is 0.145 LSB after the window-long track of 27.75 us and 0.224 LSB after 50 us. Every pair that holds an untimed code should be discarded. No pair of the channel, strobe, reset, offset or slow-tone benches is untimed.
+A code is tagged code_untimed when its track was shorter than 2 clk cycles or longer than L = 50 us (800 cycles). A track under 2 cycles leaves vcmb still recovering from the re-arm. L is the longest track that the window bench holds within 0.25 LSB of a 100 ns track at every condition where it runs (fast_hot, and ff and ss at 1.62 V and 125 C); at fast_hot the error is 0.145 LSB after the window-long track of 27.75 us and 0.224 LSB after 50 us (window bench of the CI run of 8f9a191, extracted array). Every pair that holds an untimed code should be discarded. No pair of the channel, strobe, reset, offset or slow-tone benches is untimed.
 
 ## Electrical characteristics
 
@@ -173,9 +173,9 @@ Further figures of the same run:
 | of which unchopped flicker | 0.34 | 0.21 | 0.30 | uV | model |
 | dynamic range without flicker | 101.9 | 102.6 | 101.1 | dB | model |
 | residual offset of the averaged I part | 0.63 | 0.64 | 0.73 | mV | model |
-| hold error after the window-long track (27.75 us) | 0.009 | 0.073 | 0.145 | LSB | window, schematic |
-| error after a 50 us track (L) | 0.008 | 0.076 | 0.224 | LSB | window, schematic |
-| largest mixer device voltage less vdd | 0.067 | 0.082 | 0.093 | V | window, schematic |
+| hold error after the window-long track (27.75 us) | 0.009 | 0.073 | 0.145 | LSB | window, layout |
+| error after a 50 us track (L) | 0.008 | 0.076 | 0.224 | LSB | window, layout |
+| largest mixer device voltage less vdd | 0.067 | 0.082 | 0.093 | V | window, layout |
 | tracks of the slow-tone pair, I and Q | 1,983 and 1,171 | | | ns | slow_tone, layout |
 | power at 1 MS/s, stand-alone mode, analog channel | 0.398 | | | mW | power, channel run, layout |
 | power of the sequencer's gates alone | 0.058 | | | mW | power, gate run, PDK standard-cell SPICE without junction areas or internal wire loads |
@@ -219,7 +219,7 @@ Full scale over the rms of the I part averaged over N chopped pairs of the worst
 
 ![Error against track length](window.png)
 
-Sample of a 0.05 to 0.95 V step 20 ns before the edge after a track of the given length, against the same step after a 100 ns track, at each condition of the window bench (schematic, extracted array). The dashed line is 0.25 LSB and the dotted one L = 50 us. Beyond L the boosted nodes of the switches leak toward vdd and the error grows, so a code whose track was longer than L is tagged untimed.
+Sample of a 0.05 to 0.95 V step 20 ns before the edge after a track of the given length, against the same step after a 100 ns track, at each condition of the window bench (CI run of 8f9a191, extracted array with the mixer as schematic). The dashed line is 0.25 LSB and the dotted one L = 50 us. Beyond L the boosted nodes of the switches leak toward vdd and the error grows, so a code whose track was longer than L is tagged untimed.
 
 ![Recovered magnitude and phase](recovery.png)
 

@@ -190,4 +190,5 @@ With the track window no timed track needs a refresh, so the spare boosts, their
 - The first floorplan was too small for the placement density. The core is 80 x 80 um on a 100 x 100 um die at a density of 0.55.
 - The PDK has no ss view of the standard cells at 125 C and 1.62 V, so the flow's slow corner is the slowest view there is (ss, -40 C, 1.28 V), which bounds the whole supply and temperature range from below.
 - In CI signoff ran the flow bench once for each of the three corners, although the bench has no corners, and the three runs gave the same figures. The locked row sequencer_area named no corners, so it asked for the flow at every corner. The lock now gives it the typical corner, and the flow runs once.
+- The track window's logic tripled the gate netlist (199 to 614 cells), which the 80 um core could not hold. A 120 um core met timing at 70 % use; the core is 135 um (55 % use), which routed with the same slack and took less run time. clk_i and clk_q clock only their toggle flip-flops and are declared asynchronous to clk, so their crossings into the synchronisers are not timed as paths.
 - The first SDC gave cmp_p and cmp_n an input delay of 5 ns after the rising edge, while the comparator may take up to 20 ns to decide a 0.25 mV input at slow_cold. With 20 ns the worst setup slack moved from 1.895 to 1.886 ns, because the worst path is the one from `sampled` into the synchroniser.
