@@ -155,8 +155,8 @@ The channel as signed off was read once more by a reviewer who had the specifica
    * - O
      - The hold bench printed 2.43 V across drain and source of a mixer device at fast_hot, past the 0 to 1.95 V in which the SkyWater PDK's device documentation gives the 1.8 V FET models as valid.
      - medium
-     - No mixer MOSFET sees more than vdd + 0.1 V across any two terminals, gate to bulk of a conducting switch excepted. The cascodes sit in their own p-wells with their source node held at vdd while tracking, the delays are set by small capacitors instead of long inverters, and the stack nodes that were kicked past the rails are gone.
-     - window bench, project rows device_voltage_window (every corner), device_voltage_hold and device_voltage_hold_low_supply, each at most 0.1 V. The refresh sweeps, which found vdd + 0.23 V on a spare's transfer gate at slow_cold, went with the refresh (case R)
+     - In the stand-alone mode, with chop held at 0 and the logic inputs driven through 50 ohm as on the window bench, no mixer MOSFET sees more than vdd + 0.1 V across any two terminals, gate to bulk of a conducting switch excepted. The cascodes sit in their own p-wells with their source node held at vdd while tracking, and the delays are set by small capacitors instead of long inverters. In the chopped mode each edge of chop still lifts the floating stack nodes xon0 and xon1 of the phase drives past vdd + 0.1 V. The circuit is left so, because the specification sets no device-voltage limit.
+     - window bench, project rows device_voltage_window (every corner), device_voltage_hold and device_voltage_hold_low_supply, each at most 0.1 V with chop held at 0; no bench reads device voltages in the chopped mode. The refresh sweeps, which found vdd + 0.23 V on a spare's transfer gate at slow_cold, went with the refresh (case R)
    * - P
      - No bench put a sampling edge at a refresh event. With the real buffer the common-mode spare's re-boost was estimated to leave about 0.2 LSB for 1 to 5 ns.
      - medium

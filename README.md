@@ -49,9 +49,9 @@ The table is the specification table of `signoff run signoff/bulquad.toml` as CI
 | Core area of the routed sequencer (reported) | no limit | 17964 | um2 | typical | 17964 | 17964 | measured (stretch) | routed on sky130hd |
 | Sample of a step 20 ns before the edge after a 50 us hold and a 27.75 us track (2 M at 10 mHz), against a 100 ns track (transistors) | at most 0.5 | 0.14531 | LSB | fast_hot | 0.14531 | 0.14531 | met on the schematic | extracted array, other blocks schematic |
 | Same as hold_error at 1.62 V and 125 C (transistors) | at most 0.5 | 0.10035 | LSB | fast_hot temp=125 vdd=1.62 | 0.0011264 | 0.10035 | met on the schematic | extracted array, other blocks schematic |
-| Largest voltage across two terminals of any MOSFET of the mixer and its four bootstrapped switches over the window run (tracks of 0.1 to 500 us), less vdd; gate to bulk of a conducting switch excepted (transistors) | at most 0.1 | 0.0925 | V | fast_hot | 0.0925 | 0.0925 | met on the schematic | extracted array, other blocks schematic |
-| Same as device_voltage_hold at 1.62 V and 125 C (transistors) | at most 0.1 | 0.0615 | V | slow_cold temp=125 vdd=1.62 | 0.059 | 0.0615 | met on the schematic | extracted array, other blocks schematic |
-| Same as device_voltage_hold at every corner (transistors) | at most 0.1 | 0.0925 | V | fast_hot | 0.0673 | 0.0925 | met on the schematic | extracted array, other blocks schematic |
+| Largest voltage across two terminals of any MOSFET of the mixer and its four bootstrapped switches over the window run (tracks of 0.1 to 500 us) with chop held at 0 and the logic inputs driven through 50 ohm, less vdd; gate to bulk of a conducting switch excepted (transistors) | at most 0.1 | 0.0925 | V | fast_hot | 0.0925 | 0.0925 | met on the schematic | extracted array, other blocks schematic |
+| Same as device_voltage_hold at 1.62 V and 125 C, with chop held at 0 and the logic inputs driven through 50 ohm (transistors) | at most 0.1 | 0.0615 | V | slow_cold temp=125 vdd=1.62 | 0.059 | 0.0615 | met on the schematic | extracted array, other blocks schematic |
+| Same as device_voltage_hold at every corner, with chop held at 0 and the logic inputs driven through 50 ohm (transistors) | at most 0.1 | 0.0925 | V | fast_hot | 0.0673 | 0.0925 | met on the schematic | extracted array, other blocks schematic |
 | Longest track of the window bench within 0.25 LSB of a 100 ns track, against L = 50 us (800 clk cycles), beyond which the sequencer tags a sample untimed (transistors) | at least 50 | 50 | us | fast_hot | 50 | 50 | met on the schematic | extracted array, other blocks schematic |
 | Same as track_limit at 1.62 V and 125 C (transistors) | at least 50 | 50 | us | fast_hot temp=125 vdd=1.62 | 50 | 500 | met on the schematic | extracted array, other blocks schematic |
 | Held sample against its mean over 16 sampling-edge phases across one clk period at 1 MS/s (transistors) | at most 0.25 | 0.0024384 | LSB | fast_hot | 0.0004352 | 0.0024384 | met on the schematic | extracted array, other blocks schematic |

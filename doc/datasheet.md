@@ -141,9 +141,9 @@ Every corner has vref = vcm_in = 0.5 V, rxin driven through 100 ohm, vcm_in thro
 | Core area of the routed sequencer (reported) | 1.796e+04 | 1.796e+04 | 1.796e+04 | um2 | reported | routed on sky130hd |
 | Sample of a step 20 ns before the edge after a 50 us hold and a 27.75 us track (2 M at 10 mHz), against a 100 ns track (transistors) | 0.1453 |  | 0.1453 | LSB | at most 0.5 | extracted array, other blocks schematic |
 | Same as hold_error at 1.62 V and 125 C (transistors) | 0.001126 |  | 0.1004 | LSB | at most 0.5 | extracted array, other blocks schematic |
-| Largest voltage across two terminals of any MOSFET of the mixer and its four bootstrapped switches over the window run (tracks of 0.1 to 500 us), less vdd; gate to bulk of a conducting switch excepted (transistors) | 0.0925 |  | 0.0925 | V | at most 0.1 | extracted array, other blocks schematic |
-| Same as device_voltage_hold at 1.62 V and 125 C (transistors) | 0.059 |  | 0.0615 | V | at most 0.1 | extracted array, other blocks schematic |
-| Same as device_voltage_hold at every corner (transistors) | 0.0673 | 0.0673 | 0.0925 | V | at most 0.1 | extracted array, other blocks schematic |
+| Largest voltage across two terminals of any MOSFET of the mixer and its four bootstrapped switches over the window run (tracks of 0.1 to 500 us) with chop held at 0 and the logic inputs driven through 50 ohm, less vdd; gate to bulk of a conducting switch excepted (transistors) | 0.0925 |  | 0.0925 | V | at most 0.1 | extracted array, other blocks schematic |
+| Same as device_voltage_hold at 1.62 V and 125 C, with chop held at 0 and the logic inputs driven through 50 ohm (transistors) | 0.059 |  | 0.0615 | V | at most 0.1 | extracted array, other blocks schematic |
+| Same as device_voltage_hold at every corner, with chop held at 0 and the logic inputs driven through 50 ohm (transistors) | 0.0673 | 0.0673 | 0.0925 | V | at most 0.1 | extracted array, other blocks schematic |
 | Longest track of the window bench within 0.25 LSB of a 100 ns track, against L = 50 us (800 clk cycles), beyond which the sequencer tags a sample untimed (transistors) | 50 |  | 50 | us | at least 50 | extracted array, other blocks schematic |
 | Same as track_limit at 1.62 V and 125 C (transistors) | 50 |  | 500 | us | at least 50 | extracted array, other blocks schematic |
 | Held sample against its mean over 16 sampling-edge phases across one clk period at 1 MS/s (transistors) | 0.0004352 | 0.001907 | 0.002438 | LSB | at most 0.25 | extracted array, other blocks schematic |
@@ -156,6 +156,8 @@ Every corner has vref = vcm_in = 0.5 V, rxin driven through 100 ohm, vcm_in thro
 | SNDR at 1 MS/s in the stand-alone mode, -1 dBFS tone near Nyquist, at slow_cold (model) | 59.13 |  | 59.13 | dB | at least 50 | model |
 | Recovered magnitude error of the first chopped pair after reset, with sampling edges during reset (transistors) | 0.2165 | 0.2165 | 0.9 | % | at most 2 | extracted array, other blocks schematic |
 | Recovered phase error of the first chopped pair after reset, with sampling edges during reset (transistors) | 0.08952 | 0.1215 | 0.129 | deg | at most 2 | extracted array, other blocks schematic |
+
+In the chopped mode each edge of chop lifts the floating stack nodes xon0 and xon1 of the phase drives above vdd + 0.1 V, so the three device-voltage rows above fail there.
 
 Further figures of the same run:
 
@@ -175,7 +177,7 @@ Further figures of the same run:
 | residual offset of the averaged I part | 0.63 | 0.64 | 0.73 | mV | model |
 | hold error after the window-long track (27.75 us) | 0.009 | 0.073 | 0.145 | LSB | window, layout |
 | error after a 50 us track (L) | 0.008 | 0.076 | 0.224 | LSB | window, layout |
-| largest mixer device voltage less vdd | 0.067 | 0.082 | 0.093 | V | window, layout |
+| largest mixer device voltage less vdd, chop held | 0.067 | 0.082 | 0.093 | V | window, layout |
 | tracks of the slow-tone pair, I and Q | 1,983 and 1,171 | | | ns | slow_tone, layout |
 | power at 1 MS/s, stand-alone mode, analog channel | 0.398 | | | mW | power, channel run, layout |
 | power of the sequencer's gates alone | 0.058 | | | mW | power, gate run, PDK standard-cell SPICE without junction areas or internal wire loads |

@@ -106,6 +106,7 @@ With the track window no timed track needs a refresh, so the spare boosts, their
 - A cascode of w 4 in the switch brought the pass device's gate to drain at fast_hot from 0.0946 to 0.090 V, but raised the error after 40 us from 0.191 to 0.206 LSB. It is w 3.5.
 - With these changes the worst device is 0.0925 V at fast_hot (xrp.XMS, gate to drain, when rxin steps by 0.9 V in 1 ns 20 ns before the last edge), 0.0815 V at slow_cold and 0.0673 V at typical, and at most 0.0815 V at the four crossings. The hold error at fast_hot fell to 0.145 LSB and the error after 50 us is 0.224 LSB there, so L is 50 us (800 clk cycles).
 - At slow_cold the hold error moved from 0.0004 to 0.073 LSB with these changes. At reltol=1e-5 it is 0.023 LSB on both the old and the new netlists, so the move is the solver's tolerance and not the design.
+- The window bench holds chop at 0 and drives the logic inputs through 50 ohm, and no other bench reads device voltages, so the device-voltage rows said nothing of the chopped mode, where they fail. While trackb is high XMPon1a is off and leaves xon1 floating at vdd; when chopb rises, the overlap and channel charge of XMPon1b lift xon1 above vdd + 0.1 V, and XMPon1a then holds it against on1 at vss. chop rising does the same to xon0 through XMPon0b. The specification sets no device-voltage limit, so the circuit stays as it is, and the rows, the datasheet and case O of the design review name the conditions of the window bench and say that the chopped mode fails them.
 
 ## Power bench
 
