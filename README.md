@@ -21,7 +21,7 @@ Every analog block is a transistor-level SPICE subcircuit on the PDK's own devic
 
 ## Results
 
-The table is the specification table of `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 8f9a191 (`.ci/run`, exit 0 in 1,263 s on 8 cores and 115.7 CPU minutes). Every row is met, the three planted faults of this configuration are caught, and the verdict is SIGNOFF PASS. A later clean-clone run of e5fad82, which differs in the power bench's reading of the netlists and in the documents, gave the same figures in every row, exit 0 in 1,196 s and 114.7 CPU minutes. Every whole-circuit bench, and the window, edge-sweep, noise and stability benches, simulate the extracted CDAC array with the schematics of the other blocks, which carry junction areas and estimated wire loads. The reference, comparator and mixer benches simulate schematics only. The model rows come from the numpy and scipy model, whose parameters the model bench measures at the same corner by block runs on the same netlists. The power row adds the sequencer's gate netlist alone at transistor level on the PDK's standard-cell netlists, which have no junction areas. The offset is read from codes, so it moves in steps of half an LSB (0.49 mV), and the bench prints the buffer's output error in both chop states beside it. signoff words every status as "on the schematic" because some blocks of each bench are schematics.
+The table is the specification table of `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 8f9a191 (`.ci/run`, exit 0 in 1,263 s on 8 cores and 115.7 CPU minutes). Every row is met, the three planted faults of this configuration are caught, and the verdict is SIGNOFF PASS. A later clean-clone run of e5fad82, which differs in the power bench's reading of the netlists and in the documents, gave the same figures in every row, exit 0 in 1,196 s and 114.7 CPU minutes. A clean-clone run of 854beac, which words the three device-voltage rows with the window bench's conditions (chop held at 0, logic inputs driven through 50 ohm), gave the same figures again, exit 0 in 1,120 s and 110.8 CPU minutes, and the rows' wording here is that run's. Every whole-circuit bench, and the window, edge-sweep, noise and stability benches, simulate the extracted CDAC array with the schematics of the other blocks, which carry junction areas and estimated wire loads. The reference, comparator and mixer benches simulate schematics only. The model rows come from the numpy and scipy model, whose parameters the model bench measures at the same corner by block runs on the same netlists. The power row adds the sequencer's gate netlist alone at transistor level on the PDK's standard-cell netlists, which have no junction areas. The offset is read from codes, so it moves in steps of half an LSB (0.49 mV), and the bench prints the buffer's output error in both chop states beside it. signoff words every status as "on the schematic" because some blocks of each bench are schematics.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlists |
 |---|---|---|---|---|---|---|---|---|

@@ -105,7 +105,7 @@ A code is tagged code_untimed when its track was shorter than 2 clk cycles or lo
 
 ## Electrical characteristics
 
-The figures below come from `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 8f9a191 (`.ci/run`, exit 0 in 1,263 s on 8 cores and 115.7 CPU minutes, every configuration SIGNOFF PASS). A later clean-clone run of e5fad82, which differs in the power bench's reading of the netlists and in the documents, gave the same figures in every row, exit 0 in 1,196 s and 114.7 CPU minutes. Typ is the typical corner, and Min and Max are the extremes over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each. The Source column says what was simulated. "Extracted array" benches carry the extracted CDAC layout with the other analog blocks as schematics, which carry junction areas and estimated wire loads. The model takes its parameters from block runs at the same corner on the same netlists. Every row is met.
+The figures below come from `signoff run signoff/bulquad.toml` as CI ran it in a fresh clone of commit 8f9a191 (`.ci/run`, exit 0 in 1,263 s on 8 cores and 115.7 CPU minutes, every configuration SIGNOFF PASS). A later clean-clone run of e5fad82, which differs in the power bench's reading of the netlists and in the documents, gave the same figures in every row, exit 0 in 1,196 s and 114.7 CPU minutes. A clean-clone run of 854beac, which words the three device-voltage rows with the window bench's conditions (chop held at 0, logic inputs driven through 50 ohm), gave the same figures again, exit 0 in 1,120 s and 110.8 CPU minutes, and the rows' wording here is that run's. Typ is the typical corner, and Min and Max are the extremes over the three corners and, where a row has samples, over ten fixed-seed mismatch samples at each. The Source column says what was simulated. "Extracted array" benches carry the extracted CDAC layout with the other analog blocks as schematics, which carry junction areas and estimated wire loads. The model takes its parameters from block runs at the same corner on the same netlists. Every row is met.
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
